@@ -1,0 +1,134 @@
+Design review
+=============
+
+The channel's plan was reviewed before any circuit was drawn, and again by a
+second reading of the plan and the specification. Each finding below is a case
+that failed on the plan as it then stood. The table gives the fix that the
+design now carries and the row, bench or test of this project that covers it.
+A finding whose cover is not built yet says so.
+
+Rows named here are those of ``signoff/divtail.toml`` and the specification
+rows that it includes. Every row runs at the corners tt, ss_cold, ss_hot and
+ff_cold.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Peaking time was budgeted at N4. With the 2 ns input, a 3 ns
+       gain-stage pole and the 5 ns load pole the delta peak fell at 42 ns at
+       tt and 48 to 51 ns at ss_hot, past the 45 ns limit.
+     - serious
+     - Every time figure is taken at the output pins with every pole. The
+       rise comes from a 20 ns pole in the gain stage.
+     - Row ``peaking`` (bench ``delta``).
+   * - 2
+     - A slow follower (τin 37 ns) made its common-gate device a series noise
+       of 4 nV/√Hz or more, worth 700 e alone.
+     - serious
+     - The follower is fast (τin about 3 ns, Gms1 about 2 mS) and the rise
+       pole sits after every front-end noise source.
+     - Row ``enc`` (bench ``noise``). The bench does not yet print each
+       block's share of the noise.
+   * - 3
+     - Noise entering at N4 was weighted as if it came through the follower,
+       so the 750 e budget was really about 950 e.
+     - serious
+     - Each source is budgeted at its own node. With the fast follower a
+       white current at IN or N4 weighs about the same.
+     - Row ``enc`` (bench ``noise``).
+   * - 4
+     - IN followed VDD while N4 was set from VSS. At ss_cold the sink left
+       saturation and the gain fell to 8.7 mV/fC.
+     - serious
+     - A PMOS-input amplifier holds IN at VREF_IN, which is referred to VSS.
+       N4 is held near 0.95 V by the shaper.
+     - Rows ``function``, ``gain``, ``linearity`` and ``n4_level`` at ss_cold
+       and ff_cold. The crossing runs outside CI are not done yet.
+   * - 5
+     - The amplifier's input capacitance (1.5 to 2.7 pF) was left out of the
+       total at IN.
+     - serious
+     - The total at IN is taken as 6.5 pF with up to 1.5 pF of amplifier.
+     - Row ``enc`` (bench ``noise``) and the follower's τin printed by bench
+       ``loops``.
+   * - 6
+     - The integrator's offset was its current mismatch over a tiny Gm, about
+       150 mV with 5 µA branches. An unbuffered output left 0.4 V of error.
+     - serious
+     - Branches of 50 nA or less from long mirrors and a cascoded output
+       (DC gain of 150 or more).
+     - Row ``offset`` with 30 fixed-seed mismatch samples (bench ``offset``).
+   * - 7
+     - A plain pair (V_lin 75 mV) took 3 ms to slew the integrator after
+       power-up.
+     - serious
+     - The integrator's linear input range is 0.3 V or more.
+     - Row ``startup`` (bench ``startup``).
+   * - 8
+     - With the integrator's inputs swapped, the operating point can still be
+       the balanced one, so the offset row passes.
+     - serious
+     - The offset loop's margin is taken from its return ratio with the phase
+       counted from DC, so positive feedback gives a negative margin. The
+       start-up figure is taken against zero, not against the final value.
+     - Row ``offset_loop`` (bench ``loops``) and row ``startup``. The planted
+       fault that swaps the inputs is not built yet.
+   * - 9
+     - Rtc at 60% gave a residue of 15.0% at tt, too close to the limit for a
+       planted fault.
+     - minor
+     - The planted fault halves Rtc.
+     - The planted fault is not built yet.
+   * - 10
+     - A start-up run held to a 1 ns step cost about 40 CPU-minutes.
+     - minor
+     - The start-up deck sets no maximum step.
+     - The sign-off time that ``.ci/run`` prints.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - No bench tied VTCD to VSS, so a dead pin would pass. Turning gm4 off
+       could also remove its standing current from N4 and move N4 by about
+       100 mV.
+     - serious
+     - The shaper's gm3 and gm4 are balanced transconductors whose outputs
+       carry no standing current, so N4 rests at the shaper's reference with
+       VTCD at either level.
+     - Bench ``tcd`` with rows ``tcd_function``, ``tcd_n4_shift``,
+       ``tcd_offset`` and ``n4_level``.
+   * - A2
+     - The offset loop was sized at exactly 50 µs at tt, so the fast corner
+       gave about 37 µs and no row saw it.
+     - serious
+     - The loop is sized for about 70 µs at tt.
+     - Row ``offset_tau`` (bench ``loops``).
+   * - A3
+     - The specification puts the input bias at about 20 µA, but the follower
+       runs at 5 µA because 20 µA through its sink and source would alone cost
+       about 1,100 e of noise.
+     - serious
+     - None yet. The conflict between the bias and the 900 e limit stands
+       declared, and the 5 µA design is kept.
+     - Row ``input_bias`` (bench ``supply``), listed as unmet in
+       ``signoff/pending``.
