@@ -112,16 +112,20 @@ Second review
        could also remove its standing current from N4 and move N4 by about
        100 mV.
      - serious
-     - The shaper's gm3 and gm4 are balanced transconductors whose outputs
-       carry no standing current, so N4 rests at the shaper's reference with
-       VTCD at either level.
-     - Bench ``tcd`` with rows ``tcd_function``, ``tcd_n4_shift``,
+     - gm3 is a poly resistor from N4 to X and gm4 a balanced
+       transconductor into X, so no standing current flows into N4 and N4
+       rests at the shaper's reference. VTCD at VSS turns gm4 off and ties X
+       to the reference. The follower's source is trimmed so that its net DC
+       current into N4 is near zero. N4 moves by 1 to 10 mV between the two
+       states.
+     - Bench ``tcd`` with rows ``tcd_function``, ``tcd_n4_level``,
        ``tcd_offset`` and ``n4_level``.
    * - A2
      - The offset loop was sized at exactly 50 µs at tt, so the fast corner
        gave about 37 µs and no row saw it.
      - serious
-     - The loop is sized for about 70 µs at tt.
+     - The loop is sized for about 70 µs at tt (29 pF over about 82 nS).
+       The sign-off run gives 60.5 µs at ff_cold.
      - Row ``offset_tau`` (bench ``loops``).
    * - A3
      - The specification puts the input bias at about 20 µA, but the follower

@@ -30,7 +30,33 @@ where Rm, τs, Q and τtc follow the exact forms of the MICA paper (Enz, Krummen
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor-level ngspice, no layout extracted yet), from one `signoff run signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold, with 30 fixed-seed mismatch samples of the offset at tt, where the tool draws them. ENC figures are estimates from `.noise`. The worst corner is named.
+
+| row | limit | worst | at | range over corners | status |
+|---|---|---|---|---|---|
+| delta gain | 15 to 30 mV/fC | 15.7 mV/fC | ss_hot | 15.7 to 24.5 | met |
+| peaking time | 25 to 45 ns | 43.2 ns | ss_hot | 32.8 to 43.2 | met |
+| ENC at 5 pF | at most 900 e | 913 e | ss_hot | 778 to 913 | missed |
+| ENC stretch | at most 600 e | 913 e | ss_hot | 778 to 913 | missed (stretch) |
+| ENC slope, 2 to 10 pF | at most 60 e/pF | 57.9 e/pF | ff_cold | 37.7 to 57.9 | met (stretch) |
+| tail residue, 200 ns after peak | at most 15% | 6.5% | ss_hot | 1.2 to 6.5 | met |
+| tail undershoot | under 10% | 7.2% | ss_hot | 0.1 to 7.2 | met |
+| linearity, ±50,000 e | at most 2% | 2.18% | ss_hot | 0.56 to 2.18 | missed |
+| output offset, 30 samples | at most 10 mV | 4.3 mV | tt | 0.03 to 4.3 | met |
+| supply current | at most 2.0 mA | 1.43 mA | tt | | met |
+| follower loop phase margin | at least 60° | 63° | ss_cold | 63 to 71 | met |
+| gm3/gm4 loop phase margin | at least 60° | 70° | ss_cold | 70 to 72 | met |
+| offset loop phase margin | at least 60° | 74° | ff_cold | 74 to 75 | met |
+| offset loop time constant | at least 50 µs | 60.5 µs | ff_cold | 60.5 to 98.6 | met |
+| start-up to within 5 mV | at most 2 ms | 1.01 ms | ss_cold | 0.72 to 1.01 | met |
+| N4 level, VTCD at VDD and at VSS | 0.90 to 1.00 V | 0.903 V | ff_cold | 0.903 to 0.955 | met |
+| gain with VTCD at VSS | at least 10 mV/fC | 16.8 mV/fC | ss_hot | 16.8 to 26.7 | met |
+| input bias | about 20 µA | 4.95 µA | all | | missed, see below |
+| model against transistors | within 5% | | | | model not built |
+
+The follower is biased at 5 µA, not at the 20 µA that the specification names, because 20 µA through its degenerated sink and source would alone cost about 1,100 e against the 900 e limit. This conflict is declared in `doc/design_review.rst` and stays listed in `signoff/pending`. The noise bench also prints each block's share of the ENC. At ss_hot the follower gives 637 e, the shaper 292 e and the bias cell 102 e.
+
+Not built yet, and listed in `signoff/pending`: the real-number model, the planted faults, the drawn and extracted core with its own configuration, and the block runs at the crossings of the specification's ranges.
 
 ## Using it
 
