@@ -226,4 +226,4 @@ C {devices/lab_pin.sym} 250 1280 0 1 {name=l148 lab=VSS}
 T {servo pole} 290 1290 0 0 0.2 0.2 {}
 T {The regulating amplifier is one PMOS common-source device (MIN), so only one input device adds white noise. Its gate is AC coupled to IN through CCPL and biased from MAMPREF through RBIAS, so IN does not follow VDD.} -200 -600 0 0 0.3 0.3 {}
 T {A slow servo (MSERVOA to MSERVOD) compares IN with the filtered VREF_IN and trims MTRIM at the amplifier output until IN equals VREF_IN. The servo crosses over above the RBIAS-CCPL corner, which keeps a notch out of the loop gain.} -200 -800 0 0 0.3 0.3 {}
-T {Units RREF/MREF, RSRC/MSRC and RCPY/MCPY are identical, as are RNREF/MNREF and RSINK/MSINK. RFP-CFP and RFN-CFN keep the reference noise off the sink and the source.} -200 -1000 0 0 0.3 0.3 {}
+T {Units RREF/MREF, RSRC/MSRC and RCPY/MCPY are identical, but RSRC is 1% longer to null the net DC current out of OUT. RNREF/MNREF and RSINK/MSINK are identical. RFP-CFP and RFN-CFN keep the reference noise off the sink and the source.} -200 -1000 0 0 0.3 0.3 {}

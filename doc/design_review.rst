@@ -37,8 +37,8 @@ First review
      - serious
      - The follower is fast (τin about 3 ns, Gms1 about 2 mS) and the rise
        pole sits after every front-end noise source.
-     - Row ``enc`` (bench ``noise``). The bench does not yet print each
-       block's share of the noise.
+     - Row ``enc`` (bench ``noise``), which also prints each block's share of
+       the ENC.
    * - 3
      - Noise entering at N4 was weighted as if it came through the follower,
        so the 750 e budget was really about 950 e.
