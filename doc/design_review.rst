@@ -116,8 +116,8 @@ Second review
        transconductor into X, so no standing current flows into N4 and N4
        rests at the shaper's reference. VTCD at VSS turns gm4 off and ties X
        to the reference. The follower's source is trimmed so that its net DC
-       current into N4 is near zero. N4 moves by 1 to 10 mV between the two
-       states.
+       current into N4 is near zero. N4 moves by 1.1 to 10.4 mV between the two
+       states in the sign-off run.
      - Bench ``tcd`` with rows ``tcd_function``, ``tcd_n4_level``,
        ``tcd_offset`` and ``n4_level``.
    * - A2
