@@ -6,15 +6,18 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := divtail_bias divtail_follower divtail_shaper divtail_gain divtail_integrator divtail_buffer
 CELL_SPICE := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
+DRAWN := divtail_follower divtail_shaper
+DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all setup netlist signoff test clean
+.PHONY: all setup netlist layout signoff test clean
 
-all: netlist
+all: netlist layout
 
 # Install what the tests need and check the tools
 setup:
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
-	@for tool in xschem ngspice signoff; do \
+	@for tool in xschem ngspice magic netgen klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "error: no $(PDK) under $(PDK_ROOT)"; exit 1; }
@@ -28,10 +31,19 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: no .subckt $* in $@"; exit 1; }
 
-signoff: setup netlist
+layout: $(DRAWN_GDS)
+
+# Draw a core cell with its Magic script
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@echo "layout $*"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
+
+signoff: setup netlist layout
 	signoff run signoff/divtail.toml
 
-test: setup netlist
+test: setup netlist layout
 	python3 -m pytest tests
 	signoff run signoff/divtail.toml
 
