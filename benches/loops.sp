@@ -2,41 +2,87 @@ divtail feedback loops
 .include spice/divtail_channel.spice
 .include benches/fixture.spice
 
-* Test sources for the three runs
-Idet 0 IN DC 0 AC 1
-Iprobe 0 N4 DC 0 AC 0
+* Test sources
+Idet 0 IN DC 0 AC 0
+Iinj 0 N4 DC 0 AC 0
 Vloop vcg vci DC 0 AC 0
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF N4 vci vcg divtail_core
 
 .control
-save v(N4) v(vci) v(vcg)
+save v(N4) v(vci) v(vcg) v(xdut.xfollower.loop_break) v(xdut.xshaper.loop_break) v.xdut.xfollower.vprobe#branch v.xdut.xshaper.vprobe#branch
 
-* Run the detector current, then a current into N4, then the offset loop
+* Follower and shaper loops, each broken at a device gate inside its cell
+* Each loop takes a series voltage run and a shunt current run (Tian's double injection).
+alter @v.xdut.xfollower.vprobe[acmag] = 1
+ac dec 40 10 20g
+alter @v.xdut.xfollower.vprobe[acmag] = 0
+alter @i.xdut.xfollower.iprobe[acmag] = 1
+ac dec 40 10 20g
+alter @i.xdut.xfollower.iprobe[acmag] = 0
+alter @v.xdut.xshaper.vprobe[acmag] = 1
+ac dec 40 10 20g
+alter @v.xdut.xshaper.vprobe[acmag] = 0
+alter @i.xdut.xshaper.iprobe[acmag] = 1
+ac dec 40 10 20g
+alter @i.xdut.xshaper.iprobe[acmag] = 0
+
+* Detector current, then a current into N4, for the fitted figures
+alter Idet acmag=1
 ac dec 40 10 20g
 alter Idet acmag=0
-alter Iprobe acmag=1
+alter Iinj acmag=1
 ac dec 40 10 20g
-alter Iprobe acmag=0
+alter Iinj acmag=0
+
+* Offset loop, opened at VCOMP in the core's own top level
 alter Vloop acmag=1
 ac dec 40 0.1 10meg
 
-* Follower: its current gain is N4's response to IN over N4's response to itself.
-* A second-order fit takes Q where the phase passes -90 degrees.
-setplot ac2
-let h = ac1.n4 / ac2.n4
+* Combine the two runs of each loop
+* With the series source's + end on the load side, v(driver) = v(load) - 1 in
+* the voltage run, and the current from driver to load is -i(probe) in the
+* current run. T = (Tv Ti - 1) / (2 + Tv + Ti).
+setplot ac1
+let tv = -(v(xdut.xfollower.loop_break) - 1) / v(xdut.xfollower.loop_break)
+let ti = ac2.v.xdut.xfollower.vprobe#branch / (1 - ac2.v.xdut.xfollower.vprobe#branch)
+let t = (tv * ti - 1) / (2 + tv + ti)
+let tmag = mag(t)
+let tph = 180 * cph(t) / pi
+meas ac follower_fu when tmag=1 fall=last
+meas ac follower_phase find tph at=$&follower_fu
+let follower_pm_deg = 180 + follower_phase
+let follower_fu_mhz = follower_fu / 1e6
+meas ac follower_t_dc find tmag at=1k
+print follower_pm_deg follower_fu_mhz follower_t_dc
+
+setplot ac3
+let tv = -(v(xdut.xshaper.loop_break) - 1) / v(xdut.xshaper.loop_break)
+let ti = ac4.v.xdut.xshaper.vprobe#branch / (1 - ac4.v.xdut.xshaper.vprobe#branch)
+let t = (tv * ti - 1) / (2 + tv + ti)
+let tmag = mag(t)
+let tph = 180 * cph(t) / pi
+meas ac shaper_fu when tmag=1 fall=last
+meas ac shaper_phase find tph at=$&shaper_fu
+let shaper_pm_deg = 180 + shaper_phase
+let shaper_fu_mhz = shaper_fu / 1e6
+meas ac shaper_t_dc find tmag at=1k
+print shaper_pm_deg shaper_fu_mhz shaper_t_dc
+* Figures of the fitted closed-loop responses, printed for information
+* The follower's current gain is N4's response to IN over N4's response to
+* itself, and its Q comes from a second-order fit where the phase passes -90.
+setplot ac6
+let h = ac5.n4 / ac6.n4
 let hmag = mag(h)
 let hph = 180 * cph(h) / pi
 meas ac f90 when hph=-90 cross=1
 meas ac follower_q find hmag at=$&f90
 meas ac f3db when hmag=0.7071 fall=1
 let follower_tauin_ns = 1e9 / (2 * pi * f3db)
-let zeta = 1 / (2 * follower_q)
-let follower_pm_deg = 180 * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) / pi
-print follower_q follower_tauin_ns follower_pm_deg
+print follower_q follower_tauin_ns
 
-* Shaper: Y4 = jwC4 + ga + gb/(1 + jw tau), so (Y4 - Y4(0))/jw has its largest
-* imaginary part gb*tau/2 at w = 1/tau.
-let y = 1 / ac2.n4
+* Shaper: Y4 = jwC4 + ga + gb/(1 + jw tau), so (Y4 - Y4(0))/jw has its
+* largest imaginary part gb*tau/2 at w = 1/tau.
+let y = 1 / ac6.n4
 let k = (y - y[0]) / j(2 * pi * frequency)
 let kim = imag(k)
 let kre = real(k)
@@ -50,8 +96,6 @@ let tautc = 1 / (2 * pi * fpeak)
 let gb = 2 * kmax / tautc
 let ga = real(y[0]) - gb
 let c4 = kpeak + gb * tautc / 2
-
-* Exact forms of the complex pole pair
 let loop_gain = gb / ga
 let tau4 = c4 / ga
 let bcoef = (tau4 + tautc) / (1 + loop_gain)
@@ -62,13 +106,11 @@ let shaper_tautc_ns = 1e9 * tautc
 let shaper_c4_ff = 1e15 * c4
 let shaper_gm3_us = 1e6 * ga
 let shaper_gm4rtc = loop_gain
-let zeta = 1 / (2 * shaper_q)
-let shaper_pm_deg = 180 * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) / pi
-print shaper_q shaper_taus_ns shaper_tautc_ns shaper_c4_ff shaper_gm3_us shaper_gm4rtc shaper_pm_deg
+print shaper_q shaper_taus_ns shaper_tautc_ns shaper_c4_ff shaper_gm3_us shaper_gm4rtc
 
 * Offset loop: return ratio at VCOMP, phase taken from DC so that a loop that
 * is positive at DC shows a negative margin
-setplot ac3
+setplot ac7
 let t = -v(vci) / v(vcg)
 let tmag = mag(t)
 let tph = 180 * cph(t) / pi

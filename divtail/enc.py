@@ -116,26 +116,63 @@ def worst_slope(points):
     return max(slopes)
 
 
+SUMMARY_TOTAL = "onoise_total"
+POWER_TOLERANCE = 0.01
+
+
 def read_device_totals(path):
-    """Integrated output noise per device from ngspice's noise summary, V rms."""
+    """Integrated output noise per device from ngspice's noise summary, V rms.
+
+    ngspice names a resistor's total onoise_total_r.<path> and a BSIM4
+    MOSFET's onoise_total.m.<path>, each followed by lines for its mechanisms.
+    One total is kept for each device, and their powers must add up to
+    onoise_total within POWER_TOLERANCE.
+    """
     if not os.path.isfile(path):
         raise EncInputError(f"{path}: missing noise summary file")
-    totals = {}
+    entries = {}
+    total = None
     with open(path, encoding="ascii", errors="replace") as handle:
         for number, line in enumerate(handle, start=1):
-            if not line.strip().startswith("onoise_total_"):
+            name, equals, value = line.partition("=")
+            name = name.strip()
+            if not equals or not name.startswith(SUMMARY_TOTAL):
                 continue
-            name, _, value = line.partition("=")
             try:
-                totals[name.strip()[len("onoise_total_"):]] = float(value)
+                volts = float(value)
             except ValueError:
                 raise EncInputError(f"{path}:{number}: summary line is not numeric: {line.strip()!r}") from None
-    if not totals:
-        raise EncInputError(f"{path}: no onoise_total_ lines")
+            if not math.isfinite(volts) or volts < 0:
+                raise EncInputError(f"{path}:{number}: summary value {volts} is not a noise voltage")
+            if name == SUMMARY_TOTAL:
+                total = volts
+                continue
+            separator, device = name[len(SUMMARY_TOTAL):len(SUMMARY_TOTAL) + 1], name[len(SUMMARY_TOTAL) + 1:]
+            if separator not in "._" or not device:
+                raise EncInputError(f"{path}:{number}: summary name {name!r} has neither form")
+            if device in entries and entries[device] != volts:
+                raise EncInputError(f"{path}:{number}: device {device} has two different totals")
+            entries[device] = volts
+    if total is None:
+        raise EncInputError(f"{path}: no {SUMMARY_TOTAL} line")
+    if not entries:
+        raise EncInputError(f"{path}: no device totals")
 
-    # Keep device totals, not their per-mechanism parts
-    return {name: value for name, value in totals.items()
-            if not any(name.startswith(other + "_") for other in totals if other != name)}
+    # Drop the mechanism lines (rbody_thermal, msky130_fd_pr__nfet_01v8.id)
+    devices = {name: volts for name, volts in entries.items() if not _is_mechanism(name, entries)}
+
+    power = sum(volts * volts for volts in devices.values())
+    if total == 0 or abs(power / (total * total) - 1) > POWER_TOLERANCE:
+        raise EncInputError(f"{path}: device totals add up to {math.sqrt(power):.6g} V rms, "
+                            f"not the {total:.6g} V rms of {SUMMARY_TOTAL}")
+    return devices
+
+
+def _is_mechanism(name, entries):
+    for cut in range(len(name) - 1, 0, -1):
+        if name[cut] in "._" and name[:cut] in entries:
+            return name[cut + 1:].isalnum()
+    return False
 
 
 def block_shares(device_totals, instance_prefix="xcore."):

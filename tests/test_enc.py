@@ -18,6 +18,10 @@ WHITE = 10e-9
 VOLTS_PER_ELECTRON = 1e-9
 CHARGE_E = 25000.0
 
+# Figures of channel_summary_5p.txt, labelled by reading each record
+CHANNEL_TOTAL = 2.6415749827e-03
+CHANNEL_FOLLOWER_POWER = 0.817
+
 # White noise through CR-RC with equal time constants gives vrms^2 = en^2/(8 tau)
 EXPECTED_ENC = math.sqrt(WHITE**2 / (8 * TAU)) / VOLTS_PER_ELECTRON
 
@@ -190,11 +194,45 @@ def test_block_shares_add_device_powers_and_skip_mechanisms():
     assert shares["bench"] == pytest.approx(1.0e-05)
 
 
+def test_channel_summary_reads_both_device_forms():
+    totals = enc.read_device_totals(CASES / "channel_summary_5p.txt")
+    resistors = [name for name in totals if name.startswith("r.")]
+    transistors = [name for name in totals if name.startswith("m.")]
+    assert resistors and transistors
+    assert not any(name.endswith(("_thermal", "_1overf", ".id", ".1overf")) for name in totals)
+    power = sum(volts * volts for volts in totals.values())
+    assert math.sqrt(power) == pytest.approx(CHANNEL_TOTAL, rel=0.005)
+
+
+def test_channel_summary_gives_the_follower_most_of_the_noise():
+    shares = enc.block_shares(enc.read_device_totals(CASES / "channel_summary_5p.txt"))
+    power = sum(volts * volts for volts in shares.values())
+    assert shares["xfollower"] ** 2 / power == pytest.approx(CHANNEL_FOLLOWER_POWER, abs=0.01)
+    assert shares["xfollower"] > shares["xshaper"] > shares["xgain"]
+
+
+def test_summary_missing_a_device_is_refused():
+    with pytest.raises(enc.EncInputError, match="channel_summary_5p_short.txt"):
+        enc.read_device_totals(CASES / "channel_summary_5p_short.txt")
+
+
+def test_garbled_channel_summary_is_refused():
+    with pytest.raises(enc.EncInputError, match="channel_summary_5p_garbled.txt"):
+        enc.read_device_totals(CASES / "channel_summary_5p_garbled.txt")
+
+
 def test_garbled_summary_is_refused():
     with pytest.raises(enc.EncInputError, match="garbled_summary.txt"):
         enc.read_device_totals(CASES / "garbled_summary.txt")
 
 
 def test_summary_without_totals_is_refused():
-    with pytest.raises(enc.EncInputError, match="no onoise_total_"):
+    with pytest.raises(enc.EncInputError, match="no onoise_total line"):
         enc.read_device_totals(CASES / "garbled_noise.dat")
+
+
+def test_main_fails_when_shares_miss_a_device(tmp_path, capsys):
+    write_bench_files(tmp_path)
+    shutil.copy(CASES / "channel_summary_5p_short.txt", tmp_path / "summary.txt")
+    assert enc.main(["--dir", str(tmp_path), "--shares", "summary.txt"]) != 0
+    assert "summary.txt" in capsys.readouterr().err

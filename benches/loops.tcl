@@ -1,0 +1,114 @@
+#!/usr/bin/env tclsh
+# divtail loop probes
+
+# Read a SPICE netlist as logical lines, continuations joined
+proc read_lines {path} {
+    set handle [open $path r]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return $lines
+}
+
+# Split a loop at the gates of the MOS devices that pass a test
+# The chosen gates move to net LOOP_BREAK. A series source and a shunt
+# current source, both named by the cell, join it to the net that drove them.
+proc break_loop {lines cell test} {
+    set out {}
+    set inside 0
+    set chosen 0
+    set nets {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$first eq ".ends" && $inside} {
+            set inside 0
+            if {[llength $nets] == 1} {
+                lappend out "vprobe LOOP_BREAK [lindex $nets 0] DC 0 AC 0"
+                lappend out "iprobe 0 LOOP_BREAK DC 0 AC 0"
+            }
+        } elseif {$inside && [regexp {^[xm]} $first] && [llength $words] >= 6
+                  && [regexp -nocase {fet} [lindex $words 5]]} {
+            lassign [lrange $words 1 3] drain gate source
+            if {[apply $test $drain $gate $source]} {
+                lset words 2 LOOP_BREAK
+                set line [join $words " "]
+                incr chosen
+                if {$gate ni $nets} {
+                    lappend nets $gate
+                }
+            }
+        }
+        lappend out $line
+    }
+    if {$chosen == 0 || [llength $nets] != 1} {
+        error "$cell: the loop test chose $chosen device lines on gate nets {$nets}, needs one net"
+    }
+    puts "loops: $cell broken at the gates of $chosen device line(s) on net [lindex $nets 0]"
+    return $out
+}
+
+set dir $env(SIGNOFF_DIR)
+set root [pwd]
+set lines [read_lines $env(SIGNOFF_NETLIST)]
+
+# Break the follower at the common-gate device's gate
+set lines [break_loop $lines divtail_follower {{drain gate source} {
+    expr {[lsort [string toupper [list $drain $source]]] eq {IN OUT}}
+}}]
+
+# Break the shaper at the gm4 input's gate
+set lines [break_loop $lines divtail_shaper {{drain gate source} {
+    expr {[string toupper $gate] eq "N4"}
+}}]
+
+set handle [open [file join $dir cells_probed.spice] w]
+puts $handle [join $lines "\n"]
+close $handle
+
+# Write the deck: header, probed cells, then the bench body
+set handle [open [file join $root benches loops.sp] r]
+set body [split [read $handle] "\n"]
+close $handle
+set handle [open [file join $dir loops_run.sp] w]
+puts $handle [lindex $body 0]
+puts $handle ".include $env(SIGNOFF_HEADER)"
+puts $handle ".include [file join $dir cells_probed.spice]"
+foreach line [lrange $body 1 end] {
+    if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative"} {
+        set line ".include [file join $root $path]"
+    }
+    puts $handle $line
+}
+close $handle
+
+# Run ngspice and pass on the figures alone
+puts "loops: running ngspice at corner $env(SIGNOFF_CORNER)"
+cd $dir
+set status [catch {exec ngspice -b loops_run.sp > loops_run.log 2>@1} message]
+set handle [open loops_run.log r]
+set log [read $handle]
+close $handle
+if {$status != 0 || [regexp -line {^(Error|.*[Ff]atal)} $log]} {
+    puts stderr "loops: ngspice failed, see [file join $dir loops_run.log]: $message"
+    exit 1
+}
+set found 0
+foreach line [split $log "\n"] {
+    if {[regexp {^(\w+_(deg|q|ns|us|ff|mhz|gm4rtc))\s*=\s*(\S+)$} $line -> name unit value]} {
+        puts "$name = $value"
+        incr found
+    }
+}
+if {$found == 0} {
+    puts stderr "loops: ngspice printed no figure"
+    exit 1
+}
