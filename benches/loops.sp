@@ -8,8 +8,19 @@ Iinj 0 N4 DC 0 AC 0
 Vloop vcg vci DC 0 AC 0
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF N4 vci vcg divtail_core
 
+* Second channel with the offset loop open at DC, for the loop's sign
+IREFO VDD irefo 10u
+CDETO ino 0 5p
+RLPO ioutpo 0 1k
+CLPO ioutpo 0 5p
+RLNO ioutno 0 1k
+CLNO ioutno 0 5p
+CVCIO vcio 0 5f
+VOPEN vcgo 0 DC 0.95
+XOPEN VDD 0 ino ioutpo ioutno VTCD irefo n4o vcio vcgo divtail_core
+
 .control
-save v(N4) v(vci) v(vcg) v(xdut.xfollower.loop_break) v(xdut.xshaper.loop_break) v.xdut.xfollower.vprobe#branch v.xdut.xshaper.vprobe#branch
+save v(vcio) v(N4) v(vci) v(vcg) v(xdut.xfollower.loop_break) v(xdut.xshaper.loop_break) v.xdut.xfollower.vprobe#branch v.xdut.xshaper.vprobe#branch
 
 * Follower and shaper loops, each broken at a device gate inside its cell
 * Each loop takes a series voltage run and a shunt current run (Tian's double injection).
@@ -108,6 +119,15 @@ let shaper_gm3_us = 1e6 * ga
 let shaper_gm4rtc = loop_gain
 print shaper_q shaper_taus_ns shaper_tautc_ns shaper_c4_ff shaper_gm3_us shaper_gm4rtc
 
+* Offset loop sign from the open copy
+* A rise at VCOMP must lower the integrator's output. An operating point on a
+* positive loop can rail, which leaves no unity crossing, so such a loop is
+* given -180 degrees without one.
+dc VOPEN 0.8 1.1 0.3
+let dc_sign = v(vcio)[1] - v(vcio)[0]
+print dc_sign
+set offset_dc_sign = $&dc_sign
+
 * Offset loop: return ratio at VCOMP, phase taken from DC so that a loop that
 * is positive at DC shows a negative margin
 setplot ac7
@@ -119,10 +139,16 @@ if real(t[0]) < 0
     let tph = tph - 360
   end
 end
-meas ac fcross when tmag=1 fall=1
-meas ac phase_cross find tph at=$&fcross
-let offset_pm_deg = 180 + phase_cross
-let offset_tau_us = 1e6 / (2 * pi * fcross)
-print offset_pm_deg offset_tau_us
+if $offset_dc_sign > 0
+  echo "offset loop: positive feedback at DC, the integrator's output rises with VCOMP"
+  let offset_pm_deg = -180
+  print offset_pm_deg
+else
+  meas ac fcross when tmag=1 fall=1
+  meas ac phase_cross find tph at=$&fcross
+  let offset_pm_deg = 180 + phase_cross
+  let offset_tau_us = 1e6 / (2 * pi * fcross)
+  print offset_pm_deg offset_tau_us
+end
 .endc
 .end
