@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l40 lab=VB}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l42 lab=VSS}
 T {near zero-TC current density} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RTRIM L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 200 0 0 {name=RTRIM L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l43 lab=VR}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l44 lab=VB}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l45 lab=VSS}
@@ -153,11 +153,11 @@ C {devices/lab_pin.sym} 300 570 0 1 {name=l95 lab=X}
 C {devices/lab_pin.sym} 300 630 0 1 {name=l96 lab=VR}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l97 lab=VSS}
 T {tail zero with C3} 340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C3 model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C3 model=cap_mim_m3_1 W=3.39 L=3.39 MF=26 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l98 lab=X}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l99 lab=VSS}
 T {tail zero with Rtc} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C4 model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=C4 model=cap_mim_m3_1 W=3.39 L=3.39 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l100 lab=N4}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l101 lab=VSS}
 T {sets tau4 with gm3, about 80 fF total with the follower} 940 640 0 0 0.2 0.2 {}
