@@ -20,7 +20,12 @@ VOPEN vcgo 0 DC 0.95
 XOPEN VDD 0 ino ioutpo ioutno VTCD irefo n4o vcio vcgo divtail_core
 
 .control
-save v(vcio) v(N4) v(vci) v(vcg) v(xdut.xfollower.loop_break) v(xdut.xshaper.loop_break) v.xdut.xfollower.vprobe#branch v.xdut.xshaper.vprobe#branch
+save v.xdut.xfollower.vmeter#branch v(vcio) v(N4) v(vci) v(vcg) v(xdut.xfollower.loop_break) v(xdut.xshaper.loop_break) v.xdut.xfollower.vprobe#branch v.xdut.xshaper.vprobe#branch
+
+* Input bias through the common-gate device
+op
+let input_bias_ua = 1e6 * v.xdut.xfollower.vmeter#branch
+print input_bias_ua
 
 * Follower and shaper loops, each broken at a device gate inside its cell
 * Each loop takes a series voltage run and a shunt current run (Tian's double injection).

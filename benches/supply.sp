@@ -5,12 +5,6 @@ divtail supply current
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 .control
-* Input bias through the follower's common-gate device
-* The device name holds on the schematic netlist only.
-op
-let input_bias_ua = 1e6 * @m.xdut.xcore.xfollower.xmcg.msky130_fd_pr__nfet_01v8_lvt[id]
-print input_bias_ua
-
 * Idle supply current
 save i(VDD)
 tran 1n 2u

@@ -136,3 +136,75 @@ Second review
        declared, and the 5 µA design is kept.
      - Row ``input_bias`` (bench ``supply``), listed as unmet in
        ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first transistor channel was read as a whole: the six netlists, the
+benches, the pending list, the ENC estimator and the noise summaries and
+pulses of one sign-off run at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The ENC estimator read only the ``onoise_total_r`` lines of the noise
+       summary, so every MOSFET (``onoise_total.m``) was left out of the
+       block shares, and the quoted split was wrong.
+     - serious
+     - ``divtail/enc.py`` reads both forms, keeps one total for each device
+       and exits non-zero, naming the file, when the devices' power differs
+       from ``onoise_total`` by more than 1 %. The split in the README and in
+       ``doc/failures/enc-ss-hot.rst`` is now taken from every device.
+     - pytest cases on ``tests/cases/enc/channel_summary_5p.txt`` (an excerpt
+       of the noise bench's own summary at tt with both forms), its copy
+       with one device missing and its garbled copy; the noise bench's post
+       step at every corner.
+   * - 12
+     - The follower's and the gm3/gm4 loop's phase margins came from the Q of
+       a second-order fit of the closed loop, which a parasitic pole outside
+       the fit can leave unchanged.
+     - serious
+     - Bench ``loops`` is a command (``benches/loops.tcl``) that breaks each
+       loop at a gate inside its cell, in a copy of the simulated netlist:
+       the follower at MCG's gate, the shaper at the gm4 input's gate. It
+       measures the return ratio by Tian's double injection and takes the
+       margin at the last unity crossing. The fitted Q figures are still
+       printed.
+     - Rows ``follower_loop`` and ``shaper_loop`` at every corner.
+   * - 13
+     - The schematics were grids of labelled devices with no wires.
+     - serious for review
+     - ``divtail_follower`` and ``divtail_shaper`` are redrawn with wires,
+       signal from left to right and supplies at the top and bottom
+       (``doc/schematics.rst``). The other four cells are still grids.
+     - The sorted netlists before and after the redraw, compared with
+       ``scripts/sorted_netlist.tcl``, were identical.
+   * - 14
+     - The README claimed that MICA's equations hold exactly, but R3 loads X.
+     - moderate
+     - The README gives the shaper's own transfer function with R3.
+     - The fitted τtc, τs and Q that bench ``loops`` prints.
+   * - 15
+     - N4's level rested on the balance of two 5 µA currents, with no
+       mismatch sample taken.
+     - serious
+     - The sink's reference is held at the drain voltage of the sink
+       (``doc/failures/follower-sink-reference.rst``), the trim is gone, and
+       the shaper's reference is set so that N4 sits mid-window.
+     - Row ``n4_level`` with 30 fixed-seed samples at each of the four
+       corners.
+   * - 16
+     - The input bias of about 20 µA conflicts with the 900 e row.
+     - serious
+     - The 900 e row binds and the follower stays at 5 µA. Three attempts at
+       20 µA gave 1,496 to 1,957 e rms at ss_hot
+       (``doc/failures/follower-input-bias-20ua.rst``).
+     - Row ``input_bias``, with the three records as ``out_of_reach``,
+       printed as unmet.

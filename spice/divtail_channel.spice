@@ -12,9 +12,8 @@ xintegrator VDD VSS outp outn VCOMP_INT ib_int divtail_integrator
 xbuffer VDD VSS outp outn IOUTP IOUTN ib_buf divtail_buffer
 
 * Estimated wire loads
-* Drop a net's entry when the cells on both ends of it are drawn and extracted.
+* N4 joins the two drawn cells, whose extracted netlists carry its wiring.
 cw_in IN VSS 60f
-cw_n4 N4 VSS 10f
 cw_outp outp VSS 20f
 cw_outn outn VSS 20f
 cw_vcomp_int VCOMP_INT VSS 5f

@@ -1,12 +1,25 @@
 ENC at ss_hot
 =============
 
-The sign-off run gives 913 e rms at 5 pF at ss_hot, over the 900 e row, and
-830 e at tt. The noise bench's split by block puts 637 e in the follower,
-292 e in the shaper and 102 e in the bias cell at ss_hot. The follower's share
-comes mostly from its degenerated sink and source, whose noise is 4kT·I/V with
-only 0.38 V on the source's resistor, because more drop leaves no saturation
-margin at 1.71 V. No fix is in yet. The levers are a larger drop on the sink
-and source where headroom allows, and the shaper's gm4 and Rtc noise, which
-the shaper's notes put at about 0.6 pA/√Hz near 1 MHz. The row stays open in
-signoff/pending.
+The first sign-off run gave 913 e rms at 5 pF at ss_hot, over the 900 e row,
+and 830 e at tt.
+
+Cause
+-----
+
+The noise bench's split by block had read only the resistors' totals, so the
+first diagnosis missed every transistor. Summed over every device, the noise
+summary at ss_hot gives the follower 82 % of the noise power: the sink
+resistor 22 %, the source resistor 21 %, the amplifier's input device MIN
+16 % and the common-gate device MCG 9 %. The shaper's R3 adds 6 %. The
+degenerated sink and source had only 0.47 V and 0.43 V of drop at 1.71 V.
+
+Fix
+---
+
+The source lost its cascode and gained drop, and MIN runs at 900 uA
+(follower-source-headroom.rst). The sink gained 8 % of drop. The schematic
+sign-off run then gives 863 e rms at ss_hot and 738 e at ss_cold. The aim of
+800 e at ss_hot is not reached: the sink and source resistors still give
+about 400 e each, and the follower's bias is held near 5 uA
+(follower-input-bias-20ua.rst).

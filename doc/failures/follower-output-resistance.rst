@@ -11,3 +11,6 @@ The cascodes are now 40/1 um and the cascode drop RCAS is 29 kOhm, which gives
 35 MOhm at tt and 11 MOhm at ss. Longer cascodes raise the resistance further
 but cost headroom at ss, where the source branch has only about 0.28 V for
 both devices.
+
+The cascodes were removed later for headroom, and the uncascoded 40/2 um
+units now set the output resistance (follower-source-headroom.rst).
