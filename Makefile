@@ -40,12 +40,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "error: magic wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
 
+CONFIGS := signoff/divtail_core.toml signoff/divtail.toml
+
+# Run every sign-off configuration whole, and time each
 signoff: setup netlist layout
-	signoff run signoff/divtail.toml
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 test: setup netlist layout
 	python3 -m pytest tests
-	signoff run signoff/divtail.toml
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)
