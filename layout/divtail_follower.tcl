@@ -1,21 +1,22 @@
 # divtail follower layout
 
 # Device sizes (um)
-# MREF covers MREFA, MREFB and MCPY, MCAS the four cascodes, MSERVO the servo
-# pair and MSERVON its load.
-array set W {MCG 40 MSINK 40 MNREF 40 MSRC 40 MREF 40 MCAS 40 MIN 480 MINC 480 MTRIM 320
+# MREF covers MREFA and MREFB, MSERVO the servo pair and MSERVON its load.
+array set W {MCG 40 MNRC 40 MSINK 40 MNREF 40 MSRC 40 MCPY 40 MREF 40 MIN 720 MINC 720 MTRIM 320
     MAMPREF 8 MAMPREFC 8 MTAIL 1 MSERVO 4 MSERVON 1}
-array set L {MCG 1 MSINK 1 MNREF 1 MSRC 0.5 MREF 0.5 MCAS 1 MIN 0.5 MINC 0.5 MTRIM 0.5
+array set L {MCG 1 MNRC 1 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5 MTRIM 0.5
     MAMPREF 0.5 MAMPREFC 0.5 MTAIL 0.5 MSERVO 4 MSERVON 6}
-array set FW {MCG 10 MSINK 10 MNREF 10 MSRC 10 MREF 10 MCAS 10 MIN 10 MINC 10 MTRIM 10
+array set FW {MCG 10 MNRC 10 MSINK 10 MNREF 10 MSRC 10 MCPY 10 MREF 10 MIN 10 MINC 10 MTRIM 10
     MAMPREF 8 MAMPREFC 8 MTAIL 1 MSERVO 4 MSERVON 1}
 
-# Resistor lengths (um) and series segments
-array set RL {RSINK 83.46 RNREF 83.46 RREFA 75.63 RREFB 75.63 RSRC 76.6 RCPY 75.63
-    RCAS 25.76 RAMPCAS 31.2 RFP 906.2 RFN 906.2 RCASF 906.2 RVREF 906.2 RBIAS 1812.94
+# Resistor lengths (um), series segments and widths
+array set RL {RSINK 177.70 RNREF 177.70 RREFA 171.46 RREFB 171.46 RSRC 171.46 RCPY 171.46
+    RAMPCAS 31.2 RFP 906.2 RFN 906.2 RCASF 906.2 RVREF 906.2 RBIAS 1812.94
     RLOAD 12.36 RTRIM 3.23}
-array set RN {RSINK 4 RNREF 4 RREFA 4 RREFB 4 RSRC 4 RCPY 4 RCAS 1 RAMPCAS 2
+array set RN {RSINK 4 RNREF 4 RREFA 4 RREFB 4 RSRC 4 RCPY 4 RAMPCAS 2
     RFP 20 RFN 20 RCASF 20 RVREF 20 RBIAS 36 RLOAD 1 RTRIM 1}
+array set RW {RSINK 0.69 RNREF 0.69 RREFA 0.69 RREFB 0.69 RSRC 0.69 RCPY 0.69 RAMPCAS 0.35
+    RFP 0.35 RFN 0.35 RCASF 0.35 RVREF 0.35 RBIAS 0.35 RLOAD 1.41 RTRIM 1.41}
 
 # MIM units (um) and array columns and rows
 array set CU {CFP 23.21 CFN 23.21 CCPL 23.21 CCASF 23.21 CSERVO 21.54 CVREF 24.905}
@@ -26,8 +27,10 @@ set short_nets {OUT}
 set short_len 1.5
 
 # Block origins (um)
-set stack_x 42.0
+set stack_x 56.0
 set stack_y 4.0
+set amp_x 97.0
+set trim_x 166.0
 
 # Paint helpers
 proc um {v} { return [expr {round($v * 200.0)}] }
@@ -320,20 +323,21 @@ load divtail_follower
 snap internal
 box values 0 0 0 0
 
-# Draw the sink pair, the common-gate device and their guard ring
-puts "follower: sink pair and common-gate device"
+# Draw the sink pair, the common-gate pair and their guard ring. MNREF sits
+# between the halves of MSINK, and MNRC the same way between the halves of MCG.
+puts "follower: sink and common-gate pairs"
 set xc $stack_x
 set y1 [expr {$stack_y + 2.5}]
 set nA [expr {$W(MSINK) / $FW(MSINK) / 2}]
 set nB [expr {$W(MNREF) / $FW(MNREF)}]
 set itemsA [fingers SSINK NGF IN $nA]
-set itemsB [fingers SNREF NG NG $nB]
+set itemsB [fingers SNREF NG DNREF $nB]
 set wA [expr {($nA + 1) * $L(MSINK) + ($nA + 2) * 0.29}]
 set wB [expr {$nB * $L(MNREF) + ($nB + 1) * 0.29}]
 set gap 0.95
 set wrow [expr {2 * $wA + $wB + 2 * $gap}]
-set x [expr {$xc - $wrow / 2.0}]
-set x [island sink $x $y1 $FW(MSINK) $L(MSINK) nfetlvt [concat SSINK ~ $itemsA] b]
+set xrow [expr {$xc - $wrow / 2.0}]
+set x [island sink $xrow $y1 $FW(MSINK) $L(MSINK) nfetlvt [concat SSINK ~ $itemsA] b]
 foreach items [list $itemsB [concat $itemsA ~ SSINK]] {
     # Tie a tap between islands down to the ring
     tapstrip sink VSS [expr {$x + 0.27}] $y1 $FW(MSINK) psd
@@ -342,75 +346,90 @@ foreach items [list $itemsB [concat $itemsA ~ SSINK]] {
 }
 set y1t [expr {$y1 + $FW(MSINK)}]
 
-set nC [expr {$W(MCG) / $FW(MCG)}]
-set wC [expr {$nC * $L(MCG) + ($nC + 1) * 0.29}]
+# Stack each common-gate island over its sink island
 set y2 [expr {$y1t + 3.65}]
-island cg [expr {$xc - $wC / 2.0}] $y2 $FW(MCG) $L(MCG) nfetlvt [fingers IN GATE OUT $nC] b
 set y2t [expr {$y2 + $FW(MCG)}]
-foreach xt [list [expr {$xc - $wC / 2.0 - 0.68}] [expr {$xc + $wC / 2.0 + 0.27}]] {
+set nC [expr {$W(MCG) / $FW(MCG) / 2}]
+set nD [expr {$W(MNRC) / $FW(MNRC)}]
+set xl [expr {$xrow + 0.29 + $L(MSINK)}]
+set xm [expr {$xrow + $wA + $gap}]
+set xr [expr {$xm + $wB + $gap}]
+foreach x0 [list $xl $xm $xr] items [list [fingers IN GATE OUT $nC] [fingers DNREF GATE NG $nD] [fingers IN GATE OUT $nC]] {
+    set x1 [island cg $x0 $y2 $FW(MCG) $L(MCG) nfetlvt $items b]
+}
+foreach xt [list [expr {$xm - 0.68}] [expr {$xr - 0.68}]] {
     tapstrip cgtap VSS $xt $y2 $FW(MCG) psd
     vbar li [expr {$xt + 0.205}] [expr {$y2t - 0.1}] [expr {$y2t + 2.2}] 0.17
 }
 
-set ring_x1 [expr {$xc - $wrow / 2.0 - 1.6}]
-set ring_x2 [expr {$xc + $wrow / 2.0 + 1.6}]
+# End the row with dummies on their own islands, tied to ground, because a
+# dummy sharing diffusion with MCG would load IN
+set wdum [expr {2 * 0.29 + $L(MCG)}]
+foreach x0 [list [expr {$xl - 0.27 - $wdum}] [expr {$x1 + 0.27}]] {
+    island cgd $x0 $y2 $FW(MCG) $L(MCG) nfetlvt {VSS ~ VSS} b
+}
+foreach s $strips(cgd) {
+    lassign $s net x
+    vbar li $x [expr {$y2t - 0.1}] [expr {$y2t + 2.2}] 0.17
+}
+
+set ring_x1 [expr {$xrow - 1.6}]
+set ring_x2 [expr {$xrow + $wrow + 1.6}]
 ring psd $ring_x1 $stack_y $ring_x2 [expr {$y2t + 2.41}]
 
-# Strap the sink pair and the common-gate device
+# Strap the sink and common-gate pairs
 set bus(NGF,sink) [gatebus sink NGF [expr {$y1 - 0.9}]]
 set bus(NGg,sink) [gatebus sink NG [expr {$y1 - 1.5}]]
 set bus(SSINK) [strap sink SSINK [expr {$y1t + 0.55}]]
 set bus(SNREF) [strap sink SNREF [expr {$y1t + 1.15}]]
-set bus(NGd,sink) [strap sink NG [expr {$y1t + 1.75}]]
+strap sink DNREF [expr {$y1t + 1.75}]
+strap cg DNREF [expr {$y1t + 1.75}]
 set bus(IN,sink) [strap sink IN [expr {$y1t + 2.35}]]
 set bus(IN,cg) [strap cg IN [expr {$y1t + 2.35}]]
 set bus(GATE,cg) [gatebus cg GATE [expr {$y1t + 3.4}]]
 
-# Draw the source group, eight slots of main and cascode devices in own wells
+# Draw the source group, two rows of four slots in own wells, common centroid
 puts "follower: source group"
-set wslot 0.0
-foreach dev {MCAS MREF MSRC} {
-    set n [expr {$W($dev) / $FW($dev) / 2}]
-    set wslot [expr {max($wslot, ($n + 2) * $L($dev) + ($n + 3) * 0.29)}]
-}
+set nM [expr {$W(MREF) / $FW(MREF) / 2}]
+set wslot [expr {($nM + 2) * $L(MREF) + ($nM + 3) * 0.29}]
 set pitch [expr {ceil(($wslot + 0.68 + 0.36 + 1.3) * 10.0) / 10.0}]
 set y3 [expr {$y2t + 2.9}]
-set y3t [expr {$y3 + $FW(MCAS)}]
-set y4 [expr {$y3t + 5.7}]
+set y3t [expr {$y3 + $FW(MREF)}]
+set y4 [expr {$y3t + 5.1}]
 set y4t [expr {$y4 + $FW(MREF)}]
-set order {REFA REFB CPY SRC SRC CPY REFB REFA}
-array set mainnet {REFA {SREFA PG DREF} REFB {SREFB PG DREF} CPY {SCPY PGF DCPY} SRC {SSRC PGF DSRC}}
-array set casnet {REFA {DREF IB_FOL PG} REFB {DREF IB_FOL PG} CPY {DCPY IB_FOL NG} SRC {DSRC IB_FOL OUT}}
-set nM [expr {$W(MREF) / $FW(MREF) / 2}]
-set nK [expr {$W(MCAS) / $FW(MCAS) / 2}]
-for {set k 0} {$k < 8} {incr k} {
-    set dev [lindex $order $k]
-    set sc [expr {$xc + ($k - 3.5) * $pitch}]
-    foreach {row yy fw l n side nets} [list cas $y3 $FW(MCAS) $L(MCAS) $nK t $casnet($dev) \
-                                             main $y4 $FW(MREF) $L(MREF) $nM t $mainnet($dev)] {
-        if {$dev eq "SRC" && $row eq "main"} { set l $L(MSRC) }
-        lassign $nets s g d
-        set items [concat $s ~ [fingers $s $g $d $n] ~ $s]
-        set wi [expr {($n + 2) * $l + ($n + 3) * 0.29}]
-        set xi [expr {$sc - $wi / 2.0}]
-        island $row $xi $yy $fw $l pfetlvt $items $side
-        if {$k < 4} {
+array set slotnet {REFA {SREFA IB_FOL IB_FOL} REFB {SREFB IB_FOL IB_FOL} CPY {SCPY PGF NG} SRC {SSRC PGF OUT}}
+set order {lo {REFA SRC CPY REFB} hi {REFB CPY SRC REFA}}
+
+# Shift the upper row by half a strip pitch, so that strips of both rows can
+# reach the shared buses side by side
+set shift [expr {($L(MREF) + 0.29) / 2.0}]
+foreach {row yy dx} [list lo $y3 0.0 hi $y4 $shift] {
+    for {set k 0} {$k < 4} {incr k} {
+        set dev [lindex [dict get $order $row] $k]
+        lassign $slotnet($dev) s g d
+        set sc [expr {$xc + ($k - 1.5) * $pitch + $dx}]
+        set items [concat $s ~ [fingers $s $g $d $nM] ~ $s]
+        set xi [expr {$sc - $wslot / 2.0}]
+        island $row $xi $yy $FW(MREF) $L(MREF) pfetlvt $items t
+        if {$k < 2} {
             set xt [expr {$xi - 0.68}]
-            set xw1 $xt; set xw2 [expr {$xi + $wi}]
+            set xw1 $xt; set xw2 [expr {$xi + $wslot}]
         } else {
-            set xt [expr {$xi + $wi + 0.27}]
+            set xt [expr {$xi + $wslot + 0.27}]
             set xw1 $xi; set xw2 [expr {$xt + 0.41}]
         }
-        tapstrip $row $s $xt $yy $fw nsd
-        r nwell [expr {$xw1 - 0.18}] [expr {$yy - 0.18}] [expr {$xw2 + 0.18}] [expr {$yy + $fw + 0.18}]
+        tapstrip $row $s $xt $yy $FW(MREF) nsd
+        r nwell [expr {$xw1 - 0.18}] [expr {$yy - 0.18}] [expr {$xw2 + 0.18}] [expr {$yy + $FW(MREF) + 0.18}]
+        set slotx($row,$dev) $sc
     }
 }
-set grp_x1 [expr {$xc - 3.5 * $pitch - 3.5}]
-set grp_x2 [expr {$xc + 3.5 * $pitch + 3.5}]
+set grp_x1 [expr {$xc - 2.0 * $pitch - 0.5}]
+set grp_x2 [expr {$xc + 2.0 * $pitch + $shift + 0.5}]
 
-# Run OUT under the cascodes, with the common-gate drains not yet contacted
-set bus(OUT) [strap cas OUT [expr {$y2t + 0.55}]]
+# Run OUT over the common-gate pair, with its drains not yet contacted
+set bus(OUT) [strap lo OUT [expr {$y2t + 0.55}]]
 set bus(OUT,cg) [strap cg OUT [expr {$y2t + 0.55}] 0.32 0]
+hbar m2 $slotx(lo,SRC) [lindex $bus(OUT,cg) 1] [expr {$y2t + 0.55}] 0.32
 
 # Contact the common-gate drains to OUT
 foreach s $strips(cg) {
@@ -418,23 +437,51 @@ foreach s $strips(cg) {
     if {$net eq "OUT"} { via1 $x [expr {$y2t + 0.55}] }
 }
 
-# Strap the source group
-set bus(PGd) [strap cas PG [expr {$y2t + 1.15}]]
-set bus(NGd,cas) [strap cas NG [expr {$y2t + 1.75}]]
-set bus(IB_FOL) [gatebus cas IB_FOL [expr {$y3t + 0.9}]]
+# Strap NG from the lower copy slot and MNRC
+set y_ng [expr {$y2t + 1.5}]
+strap lo NG $y_ng
+set bus(NGd,cg) [strap cg NG $y_ng]
+hbar m2 [lindex $bus(NGd,cg) 0] $slotx(lo,CPY) $y_ng 0.32
+
+# Strap both rows to shared buses between them
+set bus(PGF,lo) [gatebus lo PGF [expr {$y3t + 0.9}]]
+set bus(IB_FOL,lo) [gatebus lo IB_FOL [expr {$y3t + 1.5}]]
+strap lo IB_FOL [expr {$y3t + 1.5}]
+strap hi IB_FOL [expr {$y3t + 1.5}]
 set i 0
-foreach net {DREF DSRC DCPY} {
-    set ybus [expr {$y3t + 1.5 + 0.6 * $i}]
-    strap cas $net $ybus
-    strap main $net $ybus
-    incr i
-}
 foreach net {SREFA SREFB SSRC SCPY} {
-    set bus($net) [strap main $net [expr {$y3t + 1.5 + 0.6 * $i}]]
+    set ysrc($net) [expr {$y3t + 2.1 + 0.6 * $i}]
+    set xs [concat [strap lo $net $ysrc($net)] [strap hi $net $ysrc($net)]]
+    set bus($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    hbar m2 {*}$bus($net) $ysrc($net) 0.32
     incr i
 }
-set bus(PGg) [gatebus main PG [expr {$y4t + 0.9}]]
-set bus(PGF) [gatebus main PGF [expr {$y4t + 1.5}]]
+set y_land [expr {$y3t + 4.5}]
+strap hi OUT $y_land 0.38
+strap hi NG $y_land 0.38
+set bus(PGF,hi) [gatebus hi PGF [expr {$y4t + 0.9}]]
+set bus(IB_FOL,hi) [gatebus hi IB_FOL [expr {$y4t + 1.5}]]
+
+# Drop the upper OUT drain to its bus in the gap between slot columns, away
+# from the gates and the NGF riser
+set x_outd [expr {$xc + 0.6}]
+via2 $slotx(hi,SRC) $y_land
+hbar m3 $x_outd $slotx(hi,SRC) $y_land 0.3
+vbar m3 $x_outd [expr {$y2t + 0.55}] [expr {$y_land + 0.15}] 0.3
+via2 $x_outd [expr {$y2t + 0.55}]
+
+# Join the gate buses of the two rows at the group's sides
+set x_pgf [expr {$grp_x1 - 0.6}]
+set x_ibf [expr {$grp_x2 + 0.6}]
+foreach net {PGF IB_FOL} x [list $x_pgf $x_ibf] ya [list [expr {$y3t + 0.9}] [expr {$y3t + 1.5}]] \
+        yb [list [expr {$y4t + 0.9}] [expr {$y4t + 1.5}]] {
+    foreach y [list $ya $yb] end [list [lindex $bus($net,lo) [expr {$net eq "PGF" ? 0 : 1}]] [lindex $bus($net,hi) [expr {$net eq "PGF" ? 0 : 1}]]] {
+        hbar m2 $x $end $y 0.32
+        via2 $x $y
+    }
+    vbar m3 $x $ya $yb 0.3
+}
+set pin(IB_FOL) [list m3 $x_ibf [expr {$y3t + 3.0}]]
 
 # Lay the supply rails along the bottom
 set cell_x2 240.0
@@ -478,8 +525,9 @@ proc dummies {tag} {
 puts "follower: sink resistors"
 set pos {D A B A B B A B A D}
 set body [dict create A [segbody RSINK] B [segbody RNREF] D [segbody RSINK]]
-set rs_x [expr {$ring_x2 + 4.5}]
-resrow rs $rs_x [expr {$stack_y + 0.5}] 0.35 0.83 $pos $body {A 0 B 1}
+set rs_x [expr {$x_ibf + 1.5}]
+set rpitch [expr {$RW(RSINK) + 0.48}]
+resrow rs $rs_x [expr {$stack_y + 0.5}] $RW(RSINK) $rpitch $pos $body {A 0 B 1}
 dummies rs
 foreach name {A B} {
     set x [drop rs $name a $vss_y]
@@ -491,32 +539,31 @@ rise $x 3.9 [expr {$y1t + 0.55}]
 set x [drop rs B b 3.9]
 hbar m2 [lindex $bus(SNREF) 1] $x [expr {$y1t + 1.15}] 0.32
 rise $x 3.9 [expr {$y1t + 1.15}]
+set rs_x2 [expr {$rs_x + 9 * $rpitch + $RW(RSINK)}]
 
 # Draw the source resistors, common centroid
 puts "follower: source resistors"
 set pos {D A B C S S C B A A B C S S C B A D}
 set body [dict create A [segbody RREFA] B [segbody RREFB] C [segbody RCPY] S [segbody RSRC] D [segbody RREFA]]
-set rp_x 14.0
-resrow rp $rp_x [expr {$stack_y + 0.5}] 0.35 0.83 $pos $body {A 0 B 1 C 2 S 3}
+set rp_x 9.0
+resrow rp $rp_x [expr {$stack_y + 0.5}] $RW(RREFA) $rpitch $pos $body {A 0 B 1 C 2 S 3}
 dummies rp
 foreach name {A B C S} net {SREFA SREFB SCPY SSRC} {
     set x [drop rp $name a $vdd_y]
     via1 $x $vdd_y
     set x [drop rp $name b 3.9]
-    set yb [expr {($y3t + 1.5 + 0.6 * [lsearch {DREF DSRC DCPY SREFA SREFB SSRC SCPY} $net])}]
-    hbar m2 $x [lindex $bus($net) 0] $yb 0.32
-    rise $x 3.9 $yb
+    hbar m2 $x [lindex $bus($net) 0] $ysrc($net) 0.32
+    rise $x 3.9 $ysrc($net)
 }
 
-# Join the three NG buses on metal3 over the stack's centre line
-via2 $xc [expr {$y1 - 1.5}]
-via2 $xc [expr {$y1t + 1.75}]
-via2 $xc [expr {$y2t + 1.75}]
-vbar m3 $xc [expr {$y1 - 1.5}] [expr {$y2t + 1.75}] 0.3
+# Join the NG buses on metal3 near the stack's centre line
+set x_ngj [expr {$xc - 1.0}]
+via2 $x_ngj [expr {$y1 - 1.5}]
+via2 $x_ngj $y_ng
+vbar m3 $x_ngj [expr {$y1 - 1.5}] $y_ng 0.3
 
 # Draw the amplifier input and cascode rows, with well taps between islands
 puts "amplifier: input and cascode rows"
-set amp_x 84.0
 set amp_y 8.0
 set nI [expr {$W(MIN) / $FW(MIN)}]
 set per 12
@@ -573,30 +620,6 @@ foreach x [list [expr {$aring_x1 + 0.205}] [expr {$aring_x2 - 0.205}]] {
 }
 hbar m2 [expr {$aring_x1 + 0.05}] [expr {$aring_x2 - 0.05}] $yv 0.5
 
-# Draw the cascode bias resistor beside the source group
-puts "follower: cascode bias resistor"
-set rc_x [expr {$grp_x2 + 1.5}]
-set rc_y [expr {$y2t - 0.3}]
-resrow rc $rc_x $rc_y 0.35 0.83 {D A D} [dict create A [segbody RCAS] D [segbody RCAS]] {A 0}
-dummies rc
-lassign $rterm(rc,A,a) xr yr
-hbar m2 [lindex $bus(PGd) 1] $xr [expr {$y2t + 1.15}] 0.32
-via1 $xr [expr {$y2t + 1.15}]
-lassign $rterm(rc,A,b) xr yr
-via1 $xr $yr
-via2 $xr $yr
-vbar m3 $xr [expr {$y3t + 0.9}] $yr 0.3
-hbar m2 [lindex $bus(IB_FOL) 1] $xr [expr {$y3t + 0.9}] 0.32
-via2 $xr [expr {$y3t + 0.9}]
-set pin(IB_FOL) [list m3 $xr [expr {$y3t + 3.0}]]
-
-# Join the cascode drain and gate ends of PG on metal3
-set xpg [expr {$grp_x2 + 0.6}]
-hbar m2 [lindex $bus(PGg) 1] $xpg [expr {$y4t + 0.9}] 0.32
-via2 $xpg [expr {$y2t + 1.15}]
-via2 $xpg [expr {$y4t + 0.9}]
-vbar m3 $xpg [expr {$y2t + 1.15}] [expr {$y4t + 0.9}] 0.3
-
 # Reserve metal4 tracks between the stack and the capacitors
 set track_ngf 61.8
 set track_in 63.4
@@ -620,16 +643,17 @@ set x_ch_ng 2.5
 set x_ch_ngf 4.0
 hbar m4 $x_ch_ngf $x_ngf $track_ngf 0.3
 via3 $x_ch_ngf $track_ngf
-hbar m2 $x_ch_ng [lindex $bus(NGd,cas) 0] [expr {$y2t + 1.75}] 0.32
-via2 $x_ch_ng [expr {$y2t + 1.75}]
+hbar m2 $x_ch_ng [lindex $bus(NGd,cg) 0] $y_ng 0.32
+via2 $x_ch_ng $y_ng
+hbar m2 $x_ch_ng $slotx(hi,CPY) $y_land 0.38
+via2 $x_ch_ng $y_land
 
 # Run GATE east on metal2 to the amplifier and the trim device
 set y_gate [expr {$y1t + 3.4}]
-hbar m2 [lindex $bus(GATE,cg) 1] 170.0 $y_gate 0.32
 
 # Draw the amplifier bias, tail and servo pair in their own well
 puts "amplifier: bias and servo pair"
-set bx 86.0
+set bx [expr {$amp_x + 2.0}]
 set by 37.0
 set xt $bx
 tapstrip bias VDD $xt $by $FW(MAMPREF) nsd
@@ -664,7 +688,7 @@ via2 $x_pa [expr {$by - 0.95}]
 via2 $x_pa [expr {$byt + 1.2}]
 
 # Feed IN to the servo gate from the coupling capacitor's plate riser
-set x_inb 89.5
+set x_inb [expr {$amp_x + 5.5}]
 hbar m2 $x_inb [lindex $bus(INs) 0] [expr {$by - 2.15}] 0.32
 via2 $x_inb [expr {$by - 2.15}]
 vbar m3 $x_inb [expr {$by - 2.15}] 66.9 0.3
@@ -672,7 +696,7 @@ via3 $x_inb $track_in
 hbar m4 $x_in $x_inb $track_in 0.3
 
 # Raise G1 from the input row to the coupling capacitor
-set x_g1 87.0
+set x_g1 [expr {$amp_x + 3.0}]
 hbar m2 $x_g1 [lindex $bus(G1) 0] [expr {$ya - 0.95}] 0.32
 via2 $x_g1 [expr {$ya - 0.95}]
 vbar m3 $x_g1 [expr {$ya - 0.95}] $track_g1 0.3
@@ -680,10 +704,9 @@ via3 $x_g1 $track_g1
 hbar m4 $x_g1 92.65 $track_g1 0.3
 vbar m4 92.5 [expr {$track_g1 - 0.15}] 67.5 0.3
 
-
 # Draw the cascode resistor of the amplifier bias
 puts "amplifier: cascode bias resistor"
-set ra_x 106.0
+set ra_x [expr {$amp_x + 22.0}]
 set ra_y [expr {$by - 2.6}]
 resrow ra $ra_x $ra_y 0.35 0.83 {D A A D} [dict create A [segbody RAMPCAS] D [segbody RAMPCAS]] {A 0}
 # Tie the dummy ends to the bias lines that pass under their heads
@@ -701,7 +724,7 @@ via1 $xr [expr {$by - 0.95}]
 
 # Draw the trim device, its islands split by substrate taps
 puts "amplifier: trim device and loads"
-set tx 134.0
+set tx $trim_x
 set ty 8.0
 set nT [expr {$W(MTRIM) / $FW(MTRIM)}]
 set perT 8
@@ -728,14 +751,15 @@ set bus(STRIM) [strap trim STRIM [expr {$ty + $FW(MTRIM) + 0.6}]]
 strap trim GATE $y_gate
 
 # Draw the loads of the amplifier output and the trim source
-set rl_x 168.5
+set rl_x [expr {$tx2 + 3.85}]
+hbar m2 [lindex $bus(GATE,cg) 1] [expr {$rl_x + 1.5}] $y_gate 0.32
 resrow rl $rl_x [expr {$y_gate - 15.4}] 1.41 1.89 {A} [dict create A [segbody RLOAD]] {A 0}
 lassign $rterm(rl,A,b) xr yr
 via1 $xr $y_gate
 lassign $rterm(rl,A,a) xr yr
 vbar m1 $xr $vss_y $yr 0.6
 via1 $xr $vss_y
-set rt_x 171.5
+set rt_x [expr {$rl_x + 3.0}]
 set y_strim [expr {$ty + $FW(MTRIM) + 0.6}]
 resrow rt $rt_x [expr {$y_strim - 6.31}] 1.41 1.89 {A} [dict create A [segbody RTRIM]] {A 0}
 lassign $rterm(rt,A,b) xr yr
@@ -747,7 +771,7 @@ via1 $xr $vss_y
 
 # Draw the servo load pair (standard threshold) with its own taps
 puts "amplifier: servo load pair"
-set sx 140.0
+set sx [expr {$trim_x + 16.0}]
 set sy 40.0
 tapstrip servotap VSS [expr {$sx - 0.68}] $sy 1.0 psd
 set x [island servo $sx $sy $FW(MSERVON) $L(MSERVON) nfet {DS1 DS1 VSS DS1 VC} b]
@@ -760,13 +784,13 @@ set bus(VSSs) [strap servo VSS [expr {$syt + 1.2}]]
 set bus(VCd) [strap servo VC [expr {$syt + 1.8}]]
 
 # Link DS1, VC and ground of the servo on metal3
-set x_ds1 138.5
+set x_ds1 [expr {$sx - 1.5}]
 hbar m2 [lindex $bus(DS1) 1] $x_ds1 [expr {$byt + 2.4}] 0.32
 hbar m2 $x_ds1 [lindex $bus(DS1g) 0] [expr {$sy - 0.95}] 0.32
 hbar m2 $x_ds1 [lindex $bus(DS1d) 0] [expr {$syt + 0.6}] 0.32
 foreach y [list [expr {$sy - 0.95}] [expr {$syt + 0.6}] [expr {$byt + 2.4}]] { via2 $x_ds1 $y }
 vbar m3 $x_ds1 [expr {$sy - 0.95}] [expr {$byt + 2.4}] 0.3
-set x_vsss 136.8
+set x_vsss [expr {$sx - 3.2}]
 hbar m2 $x_vsss [lindex $bus(VSSs) 0] [expr {$syt + 1.2}] 0.32
 via2 $x_vsss [expr {$syt + 1.2}]
 via2 $x_vsss $vss_y
@@ -819,15 +843,15 @@ proc tap_term {tag end y} {
     return $x
 }
 
-# Connect PG and PGF to the source group's gate buses and the capacitor
+# Connect IB_FOL and PGF to the source group's gate buses and the capacitor
 set x [tap_term rfp a 65.0]
-hbar m2 $x [lindex $bus(PGg) 0] [expr {$y4t + 0.9}] 0.32
-via2 $x [expr {$y4t + 0.9}]
-vbar m3 $x [expr {$y4t + 0.9}] 65.0 0.3
-set x [tap_term rfp b 65.0]
-hbar m2 $x [lindex $bus(PGF) 0] [expr {$y4t + 1.5}] 0.32
+hbar m2 $x [lindex $bus(IB_FOL,hi) 0] [expr {$y4t + 1.5}] 0.32
 via2 $x [expr {$y4t + 1.5}]
 vbar m3 $x [expr {$y4t + 1.5}] 65.0 0.3
+set x [tap_term rfp b 65.0]
+hbar m2 $x [lindex $bus(PGF,hi) 0] [expr {$y4t + 0.9}] 0.32
+via2 $x [expr {$y4t + 0.9}]
+vbar m3 $x [expr {$y4t + 0.9}] 65.0 0.3
 via3 $x 65.0
 vbar m4 $x 65.0 67.5 0.3
 
@@ -846,7 +870,7 @@ set pin(IB_AMP) [list m3 $x 50.0]
 # Connect the sink filter (NG, NGF) through the left channel
 set x [tap_term rfn a 145.2]
 hbar m3 [expr {$x_ch_ng - 0.15}] $x 145.2 0.3
-vbar m3 $x_ch_ng [expr {$y2t + 1.75}] 145.2 0.3
+vbar m3 $x_ch_ng $y_ng 145.2 0.3
 set x [tap_term rfn b 144.0]
 hbar m3 [expr {$x_ch_ngf - 0.15}] $x 144.0 0.3
 vbar m3 $x_ch_ngf $track_ngf 144.0 0.3

@@ -1,0 +1,62 @@
+Design decisions
+================
+
+These are the points that the specification leaves open, or where two of its
+requirements pull against each other, with the numbers that settled them.
+Figures name the run that made them.
+
+Follower bias against the 900 e limit
+-------------------------------------
+
+The specification asks for an input bias of about 20 µA and for at most
+900 e rms at 5 pF. A degenerated current source adds about 4kT·I/V of noise
+current, and the follower's current passes through two of them, the sink at
+IN and the source into N4. At 1.71 V each can take only about 0.5 V of drop.
+Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot on the schematic
+(doc/failures/follower-input-bias-20ua.rst), so the follower runs at 5 µA,
+which is still three times the 1.6 µA peak current of a 50,000 e delta
+charge. Row ``input_bias`` is printed as unmet, with the three records.
+
+ENC aim
+-------
+
+The channel was aimed at 800 e rms or less at ss_hot, to leave room for the
+drawn core. The schematic sign-off run gives 863 e rms, and 856 e with the
+shaper extracted. The sink and source resistors still give about 400 e each
+at ss_hot. The stretch row of 600 e is not expected at 1.8 V.
+
+Level of N4
+-----------
+
+N4 must sit between 0.90 V and 1.00 V, because the follower's source needs
+its drop above it and the gain stage's NMOS pair needs about 0.9 V of common
+mode below it. N4 rests at the shaper's reference VR, which is a diode-
+connected NMOS with RTRIM (16 µm) in series, so it follows the gain stage's
+threshold over the corners. Over 30 fixed-seed mismatch samples at each
+corner the schematic gives 0.935 to 0.958 V at tt, 0.956 to 0.980 V at
+ss_cold, 0.960 to 0.985 V at ss_hot and 0.909 to 0.931 V at ff_cold (row
+``n4_level``).
+
+With VTCD at VSS only R3 holds N4, so any net current from the follower moves
+it about three times as far. Over the same samples N4 then spans 0.898 to
+1.011 V at the corners, and a few samples leave the window. The nominal
+corners stay inside it (row ``tcd_n4_level``), and the sample spread is
+listed in signoff/pending.
+
+Output resistance of the follower
+---------------------------------
+
+The plan asks for more than 10 MΩ at OUT so that gain and Q do not move with
+the load. The uncascoded 40/2 µm source gives 11.1 MΩ at tt and 8.7 MΩ at ss,
+70 C, 1.71 V in the follower's block bench. Larger units raise it but add
+noise (doc/failures/follower-source-headroom.rst). The gain, peaking, tail and
+shaper-loop rows, which a low resistance would move, are met at every corner.
+
+Loop break points
+-----------------
+
+The follower and the shaper close their loops inside cells that are drawn, so
+bench ``loops`` breaks each one in a copy of the simulated netlist: the
+follower at MCG's gate, where the amplifier drives it, and the shaper at the
+gate of the gm4 input device on N4. Both points are high-impedance gates, and
+Tian's double injection accounts for their loading.

@@ -16,7 +16,18 @@ With tail cancellation on, the transimpedance from the detector current to the d
 
     H(s) = A·Rm·(1 + s·τtc) / ((1 + s·τin)·(1 + s·τs/Q + s²·τs²)·(1 + s·τg)·(1 + s·τL))
 
-where Rm, τs, Q and τtc follow the exact forms of the MICA paper (Enz, Krummenacher and Bellazzini, "MICA: a multichannel integrated charge amplifier for the read-out of multielectrode detectors", section 2.2, equations 1 to 7). A is 5, τg is the gain stage's pole and τL is the load's own 5 ns. Tying VTCD to VSS removes the zero and the gm4 loop.
+where A is 5, τin is the follower's input time constant, τg is the gain stage's pole and τL is the load's own 5 ns. The shaper is the network of the MICA paper (Enz, Krummenacher and Bellazzini, "MICA: a multichannel integrated charge amplifier for the read-out of multielectrode detectors", section 2.2) with one difference: gm3 is a poly resistor R3 = 1/g3 from N4 to X, so it loads X. With C4 at N4, C3 and Rtc = 1/gtc from X to the reference, and gm4 sensing N4 and pulling its current out of X, the shaper's transimpedance from the follower's current to N4 is
+
+    Z(s) = (g3 + gtc + s·C3) / (g3·(gtc + gm4) + s·(C4·(g3 + gtc) + C3·g3) + s²·C3·C4)
+
+so that
+
+    Rm  = (1 + Rtc/R3) / (g3·(1 + gm4·Rtc))
+    τtc = C3·(R3 ∥ Rtc)
+    τs² = C3·C4 / (g3·(gtc + gm4))
+    τs/Q = (C4·(g3 + gtc) + C3·g3) / (g3·(gtc + gm4))
+
+The zero sits at C3·(R3 ∥ Rtc), not at Rtc·C3. Bench `loops` prints τtc, τs, Q, C4, g3 and gm4·Rtc as fitted on the channel at each corner. Tying VTCD to VSS turns gm4 off and ties X to the reference, so the shaper becomes R3/(1 + s·C4·R3).
 
 ## Pins
 
