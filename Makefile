@@ -9,8 +9,9 @@ CELL_SPICE := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 DRAWN := divtail_follower divtail_shaper
 DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CROSSING_JOBS ?= 4
 
-.PHONY: all setup netlist layout signoff test clean
+.PHONY: all setup netlist layout signoff test crossings clean
 
 all: netlist layout
 
@@ -53,6 +54,10 @@ signoff: setup netlist layout
 test: setup netlist layout
 	python3 -m pytest tests
 	@$(MAKE) --no-print-directory signoff
+
+# Run each block bench at the crossings, outside CI
+crossings: netlist
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/crossings.tcl --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf $(BUILD)

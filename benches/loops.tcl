@@ -19,7 +19,7 @@ proc read_lines {path} {
 # Split a loop at the gates of the MOS devices that pass a test
 # The chosen gates move to net LOOP_BREAK. A series source and a shunt
 # current source, both named by the cell, join it to the net that drove them.
-proc break_loop {lines cell test {meter 0}} {
+proc break_loop {lines cell test {meter ""}} {
     set out {}
     set inside 0
     set chosen 0
@@ -34,8 +34,8 @@ proc break_loop {lines cell test {meter 0}} {
             if {[llength $nets] == 1} {
                 lappend out "vprobe LOOP_BREAK [lindex $nets 0] DC 0 AC 0"
                 lappend out "iprobe 0 LOOP_BREAK DC 0 AC 0"
-                if {$meter} {
-                    lappend out "vmeter LOOP_SOURCE $meter_net DC 0"
+                if {$meter ne ""} {
+                    lappend out "vmeter LOOP_SOURCE $meter DC 0"
                 }
             }
         } elseif {$inside && [regexp {^[xm]} $first] && [llength $words] >= 6
@@ -43,9 +43,10 @@ proc break_loop {lines cell test {meter 0}} {
             lassign [lrange $words 1 3] drain gate source
             if {[apply $test $drain $gate $source]} {
                 lset words 2 LOOP_BREAK
-                if {$meter} {
-                    set meter_net $source
-                    lset words 3 LOOP_SOURCE
+                foreach position {1 3} {
+                    if {$meter ne "" && [string equal -nocase [lindex $words $position] $meter]} {
+                        lset words $position LOOP_SOURCE
+                    }
                 }
                 set line [join $words " "]
                 incr chosen
@@ -68,10 +69,11 @@ set root [pwd]
 set lines [read_lines $env(SIGNOFF_NETLIST)]
 
 # Break the follower at the common-gate device's gate
-# The device's source also takes an ammeter, for the input bias.
+# The device's end on IN also takes an ammeter, for the input bias.
+# Extracted fingers can name either end the drain.
 set lines [break_loop $lines divtail_follower {{drain gate source} {
-    expr {[string toupper $drain] eq "OUT" && [string toupper $source] eq "IN"}
-}} 1]
+    expr {[lsort [string toupper [list $drain $source]]] eq {IN OUT}}
+}} IN]
 
 # Break the shaper at the gm4 input's gate
 set lines [break_loop $lines divtail_shaper {{drain gate source} {

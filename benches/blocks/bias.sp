@@ -4,15 +4,17 @@ divtail_bias block testbench
 .option num_threads=1
 .temp 27
 
+.param supply=1.8
+
 * reference and output pins held 0.8 V below VDD, as by the receiving diodes
-VDD vdd 0 1.8
+VDD vdd 0 {supply}
 IREF vdd iref 10u
-VFOL fol 0 1.0
-VAMP amp 0 1.0
-VSH sh 0 1.0
-VGAIN gain 0 1.0
-VINT int 0 1.0
-VBUF buf 0 1.0
+VFOL fol 0 {supply-0.8}
+VAMP amp 0 {supply-0.8}
+VSH sh 0 {supply-0.8}
+VGAIN gain 0 {supply-0.8}
+VINT int 0 {supply-0.8}
+VBUF buf 0 {supply-0.8}
 X1 vdd 0 iref fol amp sh gain int buf vref_in divtail_bias
 
 .control
@@ -47,6 +49,8 @@ print ib_fol_ua_0v4 ib_sh_ua_0v4 ib_int_ua_0v4
 dc VFOL 0.9 1.1 0.2
 let rout_fol_mohm = 0.2/(i(vfol)[0] - i(vfol)[1])/1e6
 print rout_fol_mohm
+
+* crossings: stop here, since the lines below run the bench again at its own ss and ff corners
 
 * write the corner model files, because circbyline lowercases its lines
 * and so cannot name the mixed-case PDK path itself

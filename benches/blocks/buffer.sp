@@ -5,8 +5,9 @@ divtail_buffer block testbench
 .temp 27
 
 * Bias the cells and drive the inputs at 0.9 V common mode
-VDD vdd 0 1.8
-VDD1 vdd1 0 1.8
+.param supply=1.8
+VDD vdd 0 {supply}
+VDD1 vdd1 0 {supply}
 IBIAS ib 0 10u
 VCM cm 0 0.9
 VD d 0 dc 0 ac 1
@@ -97,6 +98,8 @@ let supply_current_ua = -1e6*i(vdd1)
 let ioutp_dc_ua = 1e6*i(vsensep)
 let ioutn_dc_ua = 1e6*i(vsensen)
 print supply_current_ua ioutp_dc_ua ioutn_dc_ua
+let margin_cascode_v = @m.x1.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print margin_cascode_v
 
 echo "buffer: Gm and offset"
 dc VD -0.2 0.2 1m
@@ -144,6 +147,7 @@ meas ac cin_f find cin at=10meg
 let cin_pf = 1e12*cin_f
 print f3db_gm_mhz f3db_vout_mhz peaking_db cin_pf
 
+* crossings: stop here, since the lines below draw mismatch samples and a crossing is one run without mismatch
 echo "buffer: mismatch samples"
 * Reseed with setseed, because set rndseed in this block left the samples changing from run to run.
 setseed 21

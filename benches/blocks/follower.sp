@@ -5,7 +5,8 @@ divtail_follower block testbench
 .temp 27
 
 * supply and bias stand-ins
-VDD vdd 0 1.8
+.param supply=1.8
+VDD vdd 0 {supply}
 IFOL ib_fol 0 10u
 IAMP ib_amp 0 10u
 
@@ -25,7 +26,7 @@ HOUT iout 0 VMEAS 1
 X1 vdd 0 in out vref_in ib_fol ib_amp divtail_follower
 
 * second copy with OUT held at 0.95 V, for the intrinsic current gain
-VDDB vddb 0 1.8
+VDDB vddb 0 {supply}
 IFOLB ib_folb 0 10u
 IAMPB ib_ampb 0 10u
 CDETB inb 0 5p
@@ -47,10 +48,9 @@ print in_dc_v out_dc_current_na idd_ua ib_fol_pin_v ib_amp_pin_v
 let margin_sink_v = @m.x1.xmsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xmsink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_cg_v = @m.x1.xmcg.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xmcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_src_v = @m.x1.xmsrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margin_srccas_v = @m.x1.xmsrcc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmsrcc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let margin_amp_v = @m.x1.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let margin_ampcas_v = @m.x1.xminc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xminc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print margin_sink_v margin_cg_v margin_src_v margin_srccas_v margin_amp_v margin_ampcas_v
+print margin_sink_v margin_cg_v margin_src_v margin_amp_v margin_ampcas_v
 
 echo "follower: current gain"
 ac dec 40 1k 3G
@@ -100,6 +100,7 @@ let in_noise_10mhz_pa = inoise_spectrum[20]*1e12
 let out_noise_1mhz_pa = onoise_spectrum[10]*1e12
 print in_noise_100khz_pa in_noise_1mhz_pa in_noise_10mhz_pa out_noise_1mhz_pa
 
+* crossings: stop here, since the lines below step the supply away from the crossing's own
 echo "follower: supply"
 alter VDD dc=1.71
 op

@@ -5,8 +5,9 @@ divtail_integrator block testbench
 .temp 27
 
 * Bias the cells and drive the inputs at 0.9 V common mode
-VDD vdd 0 1.8
-VDD1 vdd1 0 1.8
+.param supply=1.8
+VDD vdd 0 {supply}
+VDD1 vdd1 0 {supply}
 IBIAS ib 0 0.5u
 VCM cm 0 0.9
 VD d 0 dc 0 ac 0
@@ -124,6 +125,7 @@ print f_unity_khz phase_margin_deg
 alter VD dc = 0
 alter VD ac = 0
 
+* crossings: stop here, since the lines below draw mismatch samples and a crossing is one run without mismatch
 echo "integrator: mismatch samples"
 * Reseed with setseed, because set rndseed in this block left the samples changing from run to run.
 setseed 11

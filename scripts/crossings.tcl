@@ -1,0 +1,688 @@
+#!/usr/bin/env tclsh
+# divtail block crossings
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+set combined [file join $pdk_root $pdk libs.tech combined]
+set out_dir [file join $root build crossings]
+set doc_path [file join $root doc crossings.rst]
+
+set jobs 4
+foreach {option value} $argv {
+    switch -- $option {
+        --jobs {set jobs $value}
+        default {puts stderr "crossings: unknown option $option"; exit 2}
+    }
+}
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 4} {
+    puts stderr "crossings: --jobs takes 1 to 4"
+    exit 2
+}
+
+# name process temperature supply resistors capacitors
+set crossings {
+    {tt             tt 27 1.80 nom  nom}
+    {ff_hot_low     ff 70 1.71 nom  nom}
+    {ss_lowrc_hot   ss 70 1.71 low  low}
+    {ff_highrc_cold ff 0  1.89 high high}
+}
+set benches {bias follower shaper gain integrator buffer}
+
+# The rescap files name the nominal corner typical.
+proc rescap_name {resistors capacitors} {
+    set name {}
+    foreach {kind level} [list res $resistors cap $capacitors] {
+        lappend name ${kind}_[expr {$level eq "nom" ? "typical" : $level}]
+    }
+    return [join $name __]
+}
+
+# Write the model header of one crossing
+proc model_header {crossing} {
+    global combined
+    lassign $crossing name process temperature supply resistors capacitors
+    set lines [list "* crossing $name: $process, $supply V, $temperature C, res $resistors, cap $capacitors"]
+    foreach param {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $param"
+    }
+    set files [list continuous/parameters_fet_$process.spice \
+                   continuous/parameters_res_$resistors.spice \
+                   continuous/parameters_cap_$capacitors.spice]
+    foreach model {global fet bjt diodes resistors capacitors} {
+        lappend files continuous/models_$model.spice
+    }
+    set rescap [rescap_name $resistors $capacitors]
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/$rescap.spice rescap/${rescap}__lin.spice
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file exists $path]} {
+            error "no model file $path"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".option seed=1"
+    return $lines
+}
+
+# Split a bench at its crossings mark
+# Returns the kept lines, the dropped lines and the reason that the mark gives.
+proc split_bench {path} {
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+    set kept {}
+    set dropped {}
+    set reason ""
+    set state keep
+    foreach line $lines {
+        if {$state eq "keep" && [regexp {^\*\s*crossings:\s*stop here,\s*(?:since\s+)?(.*)$} $line -> reason]} {
+            set state drop
+            continue
+        }
+        if {$state eq "drop" && [regexp -nocase {^\s*\.endc\s*$} $line]} {
+            set state keep
+        }
+        if {$state eq "drop"} {
+            lappend dropped $line
+        } else {
+            lappend kept $line
+        }
+    }
+    return [list $kept $dropped [string trimright $reason .]]
+}
+
+# Rewrite a bench for one crossing
+proc crossing_deck {kept crossing} {
+    global root
+    lassign $crossing name process temperature supply
+    set counts [dict create lib 0 temp 0 supply 0]
+    set deck [list [lindex $kept 0]]
+    foreach line [lrange $kept 1 end] {
+        if {[regexp -nocase {^\s*\.lib\s} $line]} {
+            lappend deck {*}[model_header $crossing]
+            dict incr counts lib
+        } elseif {[regexp -nocase {^\s*\.temp\s} $line]} {
+            lappend deck ".temp $temperature"
+            dict incr counts temp
+        } elseif {[regexp -nocase {^\s*\.param\s+supply\s*=} $line]} {
+            lappend deck ".param supply=$supply"
+            dict incr counts supply
+        } elseif {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]
+                  && [file pathtype $path] eq "relative"} {
+            lappend deck ".include [file join $root $path]"
+        } else {
+            lappend deck $line
+        }
+    }
+    dict for {key count} $counts {
+        if {$count != 1} {
+            error "the bench has $count [dict get {lib .lib temp .temp supply {.param supply}} $key] lines where one is replaced"
+        }
+    }
+    return $deck
+}
+
+# List the figures that control lines print
+proc printed_names {lines} {
+    set names {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*print\s+(.*)$} $line -> words]} {
+            foreach word [regexp -all -inline {\S+} $words] {
+                if {[regexp {^[A-Za-z_]\w*$} $word] && [string tolower $word] ne "all"} {
+                    lappend names [string tolower $word]
+                }
+            }
+        } elseif {[regexp -nocase {^\s*echo\s+"?([A-Za-z_][\w$&]*)\s+=\s} $line -> word]} {
+            lappend names [regsub -all {\$&?(\w+)} [string tolower $word] {<\1>}]
+        }
+    }
+    return $names
+}
+
+# Trace which measures each printed figure rests on
+proc figure_measures {lines} {
+    set vectors [dict create]
+    set variables [dict create]
+    set figures [dict create]
+    set control 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            set control 1
+            continue
+        }
+        if {!$control || [regexp {^\s*\*} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set command [string tolower [lindex $words 0]]
+        set measures [line_measures $line $vectors $variables]
+        switch -- $command {
+            let {
+                if {[regexp -nocase {^\s*let\s+([A-Za-z_]\w*)\s*=} $line -> target]} {
+                    dict set vectors [string tolower $target] $measures
+                }
+            }
+            meas - measure {
+                set target [string tolower [lindex $words 2]]
+                dict set vectors $target [lsort -unique [concat $measures [list $target]]]
+            }
+            set {
+                if {[regexp -nocase {^\s*set\s+([A-Za-z_]\w*)\s*=} $line -> target]} {
+                    dict set variables [string tolower $target] $measures
+                }
+            }
+            print {
+                foreach name [printed_names [list $line]] {
+                    dict set figures $name [expr {[dict exists $vectors $name] ? [dict get $vectors $name] : {}}]
+                }
+            }
+            echo {
+                foreach name [printed_names [list $line]] {
+                    dict set figures $name $measures
+                }
+            }
+        }
+    }
+    return $figures
+}
+
+# Collect the measures behind the names that one line reads
+proc line_measures {line vectors variables} {
+    set measures {}
+    foreach {match name} [regexp -all -inline {\$([A-Za-z_]\w*)} $line] {
+        set name [string tolower $name]
+        if {[dict exists $variables $name]} {
+            lappend measures {*}[dict get $variables $name]
+        }
+    }
+    set body [regsub {^\s*\S+\s+\S+} $line ""]
+    foreach name [regexp -all -inline {[A-Za-z_]\w*} $body] {
+        set name [string tolower $name]
+        if {[dict exists $vectors $name]} {
+            lappend measures {*}[dict get $vectors $name]
+        }
+    }
+    return [lsort -unique $measures]
+}
+
+# Read the figures and failures of one run's log
+proc read_log {log_path status measures_of} {
+    set result [dict create figures {} failures {}]
+    if {![file exists $log_path]} {
+        dict set result run_failure "ngspice wrote no log"
+        return $result
+    }
+    set handle [open $log_path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set values [dict create]
+    set failed_measures [dict create]
+    set taint ""
+    set first_error ""
+    foreach line $lines {
+        set line [string trimright $line]
+        if {[regexp {^([A-Za-z_]\w*) = (\S*)$} $line -> name value]} {
+            set name [string tolower $name]
+            if {[dict exists $measures_of $name]} {
+                dict lappend values $name [list $value $taint]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*meas(?:ure)?\s+\S+\s+(\S+)\s.*failed!} $line -> name]} {
+            dict set failed_measures [string tolower $name] 1
+            continue
+        }
+        if {[regexp {^Error: measure\s+(\S+)} $line -> name]} {
+            dict set failed_measures [string tolower $name] 1
+            continue
+        }
+        if {[regexp -nocase {simulation\(s\) aborted|timestep too small|singular matrix|no convergence|iteration limit} $line]} {
+            if {$taint eq ""} {
+                set taint [string trim $line]
+            }
+            continue
+        }
+
+        # A failed operating point falls back to a transient one without an error.
+        if {[string match "Note: Transient op started*" $line]} {
+            if {$taint eq ""} {
+                set taint "the operating point fell back to a transient one"
+            }
+            continue
+        }
+        if {[regexp {vector \S+ is not available|^Error: RHS ".*" invalid|^Error: \S+: no such (variable|vector)} $line]} {
+            if {$first_error eq ""} {
+                set first_error [string trim $line]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            if {$first_error eq ""} {
+                set first_error [string trim $line]
+            }
+            if {$taint eq ""} {
+                set taint [string trim $line]
+            }
+        }
+    }
+    if {$status ne ""} {
+        dict set result run_failure [expr {$first_error ne "" ? "$status, $first_error" : $status}]
+    } elseif {[dict size $values] == 0} {
+        dict set result run_failure [expr {$first_error ne "" ? $first_error : "ngspice printed no figure"}]
+    }
+
+    dict for {name measures} $measures_of {
+        set failed {}
+        foreach measure $measures {
+            if {[dict exists $failed_measures $measure]} {
+                lappend failed $measure
+            }
+        }
+        if {![dict exists $values $name]} {
+            set reason "not printed"
+            if {[llength $failed] > 0} {
+                set reason "measure [join $failed {, }] failed"
+            } elseif {$first_error ne ""} {
+                append reason " ($first_error)"
+            }
+            dict set result failures $name $reason
+            continue
+        }
+        set printings [dict get $values $name]
+        lassign [lindex $printings end] value taint
+        if {[llength [lsort -unique [lmap printing $printings {lindex $printing 0}]]] > 1} {
+            dict set result failures $name "printed [llength $printings] times with different values"
+        } elseif {[llength $failed] > 0} {
+            dict set result failures $name "measure [join $failed {, }] failed"
+        } elseif {$taint ne ""} {
+            dict set result failures $name "printed after \"$taint\""
+        } elseif {![string is double -strict $value] || [string match -nocase *nan* $value]
+                  || [string match -nocase *inf* $value]} {
+            dict set result failures $name "printed \"$value\""
+        } else {
+            dict set result figures $name $value
+        }
+    }
+    return $result
+}
+
+# Start one run in its own folder
+proc start_run {run} {
+    global root runs running
+    lassign $run crossing bench
+    set dir [dict get $runs $run dir]
+    dict set runs $run start [clock milliseconds]
+    cd $dir
+    set started [catch {open "|stdbuf -oL ngspice -b $bench.sp 2>@1" r} pipe]
+    cd $root
+    if {$started != 0} {
+        dict set runs $run result [dict create figures {} failures {} run_failure "ngspice did not start: $pipe"]
+        incr done
+        puts "crossings: $crossing/$bench did not start: $pipe"
+        return
+    }
+    set log [open [file join $dir run.log] w]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list finish_run $run $pipe $log]
+    incr running
+    puts "crossings: $crossing/$bench started"
+}
+
+# Close a run when ngspice exits, then start the next
+proc finish_run {run pipe log} {
+    global runs running done total
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    close $log
+    fconfigure $pipe -blocking 1
+    set status ""
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status "ngspice exited with status [lindex $code 2]"
+        } else {
+            set status "ngspice did not run: $message"
+        }
+    }
+    lassign $run crossing bench
+    set dir [dict get $runs $run dir]
+    set result [read_log [file join $dir run.log] $status [dict get $runs $run measures]]
+    dict set runs $run result $result
+    incr running -1
+    incr done
+    set seconds [expr {([clock milliseconds] - [dict get $runs $run start]) / 1000.0}]
+    set failures [dict size [dict get $result failures]]
+    set figures [dict size [dict get $result figures]]
+    set note ""
+    if {[dict exists $result run_failure]} {
+        set note ", run failed: [dict get $result run_failure]"
+    }
+    puts [format "crossings: %s/%s done in %.0f s, %d figures, %d failed%s (%d of %d)" \
+              $crossing $bench $seconds $figures $failures $note $done $total]
+    start_next
+}
+
+proc start_next {} {
+    global queue running jobs done total finished
+    while {$running < $jobs && [llength $queue] > 0} {
+        set run [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        start_run $run
+    }
+    if {$done == $total} {
+        set finished 1
+    }
+}
+
+# Format one table cell
+proc cell_text {result name} {
+    if {[dict exists $result run_failure]} {
+        return "failed: [dict get $result run_failure]"
+    }
+    if {[dict exists $result failures $name]} {
+        return "failed: [dict get $result failures $name]"
+    }
+    return [format %.4g [dict get $result figures $name]]
+}
+
+proc figure_value {bench crossing name} {
+    global runs
+    set result [dict get $runs [list $crossing $bench] result]
+    if {[dict exists $result run_failure] || ![dict exists $result figures $name]} {
+        return ""
+    }
+    return [dict get $result figures $name]
+}
+
+# Screen the figures against tt
+# Figures that sit near zero at tt are kept out of the ratio test, since any
+# small shift makes a large ratio there.
+set residues {*offset* out_dc_current_na peaking_db}
+set ratio_limit 3.0
+set bias_limit 0.10
+set phase_limit 45.0
+
+proc screen {} {
+    global benches crossings bench_info residues ratio_limit bias_limit phase_limit runs
+    set findings {}
+    set worst [dict create margin {} bias {} phase {}]
+    set failures [dict create]
+    foreach bench $benches {
+        foreach crossing [lmap crossing $crossings {lindex $crossing 0}] {
+            set result [dict get $runs [list $crossing $bench] result]
+            if {[dict exists $result run_failure]} {
+                dict lappend failures [list $bench "the run" [dict get $result run_failure]] $crossing
+            }
+        }
+        foreach name [dict get $bench_info $bench names] {
+            set reference [figure_value $bench tt $name]
+            foreach crossing [lmap crossing $crossings {lindex $crossing 0}] {
+                set result [dict get $runs [list $crossing $bench] result]
+                if {[dict exists $result run_failure]} {
+                    continue
+                }
+                if {[dict exists $result failures $name]} {
+                    dict lappend failures [list $bench ``$name`` [dict get $result failures $name]] $crossing
+                    continue
+                }
+                set value [figure_value $bench $crossing $name]
+                set shown [format %.4g $value]
+                if {[string match margin_* $name]} {
+                    if {$value < 0} {
+                        set at_tt [expr {$reference eq "" ? "" : " (tt: [format %.4g $reference] V)"}]
+                        lappend findings "$bench: ``$name`` is $shown V at $crossing$at_tt, so that device is out of saturation."
+                    } elseif {[dict get $worst margin] eq "" || $value < [lindex [dict get $worst margin] 0]} {
+                        dict set worst margin [list $value $bench $name $crossing]
+                    }
+                }
+                if {$crossing eq "tt" || $reference eq "" || $reference == 0} {
+                    continue
+                }
+                set ratio [expr {$value / $reference}]
+                if {$bench eq "bias" && [string match ib_* $name]} {
+                    set deviation [expr {abs($ratio - 1)}]
+                    if {$deviation > $bias_limit} {
+                        lappend findings [format "%s: ``%s`` is %s at %s, %.0f%% off its tt value of %.4g." \
+                                              $bench $name $shown $crossing [expr {100 * $deviation}] $reference]
+                    } elseif {[dict get $worst bias] eq "" || $deviation > [lindex [dict get $worst bias] 0]} {
+                        dict set worst bias [list $deviation $bench $name $crossing]
+                    }
+                }
+                if {[string match *pm_deg $name] || [string match *phase_margin* $name]} {
+                    if {$value < $phase_limit} {
+                        lappend findings "$bench: ``$name`` is $shown degrees at $crossing (tt: [format %.4g $reference]), a loop with almost no margin."
+                    } elseif {[dict get $worst phase] eq "" || $value < [lindex [dict get $worst phase] 0]} {
+                        dict set worst phase [list $value $bench $name $crossing]
+                    }
+                }
+                set skip 0
+                foreach pattern $residues {
+                    if {[string match $pattern $name]} {
+                        set skip 1
+                    }
+                }
+                if {!$skip && ![string match margin_* $name] && (abs($ratio) > $ratio_limit || abs($ratio) < 1.0 / $ratio_limit)} {
+                    lappend findings [format "%s: ``%s`` is %s at %s, %.3g times its tt value of %.4g." \
+                                          $bench $name $shown $crossing $ratio $reference]
+                }
+            }
+        }
+    }
+
+    # Give each failure once, with the crossings where it happened
+    set failed {}
+    dict for {key where} $failures {
+        lassign $key bench what reason
+        set at [expr {[llength $where] == [llength $crossings] ? "every crossing" : [join $where ", "]}]
+        lappend failed "$bench: $what failed at $at ($reason)."
+    }
+    return [list [concat $failed $findings] $worst]
+}
+
+# Wrap a paragraph into lines
+proc wrap {paragraph {width 78}} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $paragraph] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Write doc/crossings.rst
+proc write_doc {path} {
+    global benches crossings bench_info runs ratio_limit bias_limit phase_limit
+    set names [lmap crossing $crossings {lindex $crossing 0}]
+    set text {}
+    lappend text ".. Generated by make crossings from scripts/crossings.tcl. Edits here are lost on the next run." ""
+    lappend text "Block crossings" "===============" ""
+    lappend text "This page is generated by ``make crossings`` from ``scripts/crossings.tcl``." ""
+    lappend text {*}[wrap "Each block of the channel has a short bench of its own in ``benches/blocks``. The sign-off corners move process, supply, temperature and the passives together, so they never put a fast process at a low supply and a high temperature, or set the transistors against the passives (a slow process with low resistors and capacitors, a fast one with high ones). The crossings below are those cases, taken from the specification's ranges. Each block bench is run once at each of them, and once at tt as the reference."] ""
+    lappend text ".. list-table::" "   :header-rows: 1" "" \
+        "   * - Crossing" "     - Process" "     - Temperature" "     - VDD" "     - Resistors and capacitors"
+    foreach crossing $crossings {
+        lassign $crossing name process temperature supply resistors capacitors
+        set passives [dict get {nom nominal low low high high} $resistors]
+        lappend text "   * - $name" "     - $process" "     - $temperature \u00b0C" "     - $supply V" "     - $passives"
+    }
+    lappend text ""
+    lappend text "The figures come from the schematic netlists that ``make netlist`` writes to" \
+        "``build/cells``, simulated in ngspice with no layout extracted. Each run uses" \
+        "the bench as it stands, with its model library, temperature and supply" \
+        "replaced by those of the crossing. The model header is the one that" \
+        "``signoff`` writes for its own corners, with mismatch off and the seed fixed." \
+        "The decks and logs stay in ``build/crossings/<crossing>/<bench>``." \
+        "A figure that could not be taken is written as failed, with its reason." \
+        "Where a figure has a unit, its name ends in it (``_ua`` for \u00b5A, ``_mohm`` for M\u03a9)." ""
+
+    foreach bench $benches {
+        set info [dict get $bench_info $bench]
+        set title "[string toupper [string index $bench 0]][string range $bench 1 end]"
+        lappend text $title [string repeat "-" [string length $title]] ""
+        lappend text "Bench ``benches/blocks/$bench.sp``, cell ``divtail_$bench``." ""
+        lappend text ".. list-table::" "   :header-rows: 1" "" "   * - Figure"
+        foreach name $names {
+            lappend text "     - $name"
+        }
+        foreach name [dict get $info names] {
+            lappend text "   * - ``$name``"
+            foreach crossing $names {
+                lappend text "     - [cell_text [dict get $runs [list $crossing $bench] result] $name]"
+            }
+        }
+        if {[llength [dict get $info names]] == 0} {
+            lappend text "   * - no figure"
+            foreach crossing $names {
+                set result [dict get $runs [list $crossing $bench] result]
+                lappend text "     - failed: [expr {[dict exists $result run_failure] ? [dict get $result run_failure] : {the bench prints no figure}}]"
+            }
+        }
+        set extra [lmap name [dict get $info dropped] {
+            expr {$name in [dict get $info names] ? [continue] : $name}
+        }]
+        foreach name $extra {
+            lappend text "   * - ``$name``"
+            foreach crossing $names {
+                lappend text "     - left out"
+            }
+        }
+        lappend text ""
+        if {[llength [dict get $info dropped]] > 0} {
+            set listed [join [lmap name [dict get $info dropped] {string cat ``$name``}] ", "]
+            set reason [regsub {^the lines below} [dict get $info reason] "they"]
+            set again [expr {[llength $extra] == 0 ? " again" : ""}]
+            lappend text {*}[wrap "The lines after the bench's ``crossings`` mark are left out at the crossings, because $reason. They print $listed$again."] ""
+        }
+    }
+
+    lassign [screen] findings worst
+    lappend text "Findings" "--------" ""
+    lappend text [format "A figure is listed here when it failed, when a saturation margin is below zero,\nwhen a bias current is more than %.0f%% off its tt value, when a loop has less\nthan %.0f degrees of phase margin, or when a figure is more than %g times or less\nthan 1/%g of its tt value. The last test leaves out the figures that sit near\nzero at tt (offsets, the follower's output current and the peaking in dB)." \
+                      [expr {100 * $bias_limit}] $phase_limit $ratio_limit $ratio_limit] ""
+    if {[llength $findings] == 0} {
+        lappend text "No figure is listed." ""
+    }
+    foreach finding $findings {
+        set lines [wrap $finding 76]
+        lappend text "- [lindex $lines 0]"
+        foreach line [lrange $lines 1 end] {
+            lappend text "  $line"
+        }
+    }
+    if {[llength $findings] > 0} {
+        lappend text ""
+    }
+    set others {}
+    if {[dict get $worst margin] ne ""} {
+        lassign [dict get $worst margin] value bench name crossing
+        lappend others [format "the smallest positive saturation margin is %.3g V (%s ``%s`` at %s)" $value $bench $name $crossing]
+    }
+    if {[dict get $worst bias] ne ""} {
+        lassign [dict get $worst bias] value bench name crossing
+        lappend others [format "the largest bias-current shift within the limit is %.1f%% (``%s`` at %s)" [expr {100 * $value}] $name $crossing]
+    }
+    if {[dict get $worst phase] ne ""} {
+        lassign [dict get $worst phase] value bench name crossing
+        lappend others [format "the smallest phase margin is %.3g degrees (%s ``%s`` at %s)" $value $bench $name $crossing]
+    }
+    if {[llength $others] > 0} {
+        set others [expr {[llength $others] > 1 ? "[join [lrange $others 0 end-1] {, }] and [lindex $others end]" : [lindex $others 0]}]
+        lappend text {*}[wrap "Among the figures not listed, $others."] ""
+    }
+
+    set handle [open $path w]
+    fconfigure $handle -encoding utf-8
+    puts -nonewline $handle [join $text "\n"]
+    close $handle
+}
+
+# Write the decks
+puts "crossings: writing decks under $out_dir"
+file delete -force $out_dir
+set runs [dict create]
+set queue {}
+set bench_info [dict create]
+
+# Queue the integrator first, since its runs are the longest.
+foreach bench [concat integrator [lsearch -all -inline -not -exact $benches integrator]] {
+    set read_error ""
+    if {[catch {split_bench [file join $root benches blocks $bench.sp]} split]} {
+        set read_error "bench not read: $split"
+        puts "crossings: $read_error"
+        set split [list {} {} ""]
+    }
+    lassign $split kept dropped reason
+    set measures [figure_measures $kept]
+    set names [printed_names $kept]
+    dict set bench_info $bench [dict create names $names dropped [lsort -unique [printed_names $dropped]] reason $reason]
+    foreach crossing $crossings {
+        set name [lindex $crossing 0]
+        set dir [file join $out_dir $name $bench]
+        file mkdir $dir
+        set run [list $name $bench]
+        dict set runs $run [dict create dir $dir measures $measures]
+        if {$read_error ne ""} {
+            dict set runs $run result [dict create figures {} failures {} run_failure $read_error]
+            continue
+        }
+        if {[catch {crossing_deck $kept $crossing} deck]} {
+            puts "crossings: $name/$bench not written: $deck"
+            dict set runs $run result [dict create figures {} failures {} run_failure "deck not written: $deck"]
+            continue
+        }
+        set handle [open [file join $dir $bench.sp] w]
+        puts $handle [join $deck "\n"]
+        close $handle
+
+        # Run the benches as they are run by hand, without ngbehavior=hsa, because
+        # under it the integrator's open-loop sweep steps gmin at every point and
+        # takes about 1000 s instead of 30 s.
+        set handle [open [file join $dir .spiceinit] w]
+        puts $handle "set num_threads=1\nset ng_nomodcheck"
+        close $handle
+        lappend queue $run
+    }
+}
+
+# Run ngspice
+set total [llength $queue]
+set running 0
+set done 0
+set finished [expr {$total == 0}]
+set start [clock seconds]
+puts "crossings: $total runs, $jobs at a time"
+start_next
+if {!$finished} {
+    vwait finished
+}
+puts "crossings: runs took [expr {[clock seconds] - $start}] s"
+
+# Keep every figure as CSV for later reading
+set handle [open [file join $out_dir figures.csv] w]
+puts $handle "bench,figure,[join [lmap crossing $crossings {lindex $crossing 0}] ,]"
+foreach bench $benches {
+    foreach name [dict get $bench_info $bench names] {
+        set row [list $bench $name]
+        foreach crossing $crossings {
+            lappend row "\"[cell_text [dict get $runs [list [lindex $crossing 0] $bench] result] $name]\""
+        }
+        puts $handle [join $row ,]
+    }
+}
+close $handle
+
+write_doc $doc_path
+puts "crossings: wrote [file tail $doc_path] and [file join $out_dir figures.csv]"
