@@ -53,7 +53,8 @@ First review
      - A PMOS-input amplifier holds IN at VREF_IN, which is referred to VSS.
        N4 is held near 0.95 V by the shaper.
      - Rows ``function``, ``gain``, ``linearity`` and ``n4_level`` at ss_cold
-       and ff_cold. The crossing runs outside CI are not done yet.
+       and ff_cold, and the crossing runs of ``make crossings``
+       (``doc/crossings.rst``).
    * - 5
      - The amplifier's input capacitance (1.5 to 2.7 pF) was left out of the
        total at IN.
@@ -81,14 +82,17 @@ First review
      - The offset loop's margin is taken from its return ratio with the phase
        counted from DC, so positive feedback gives a negative margin. The
        start-up figure is taken against zero, not against the final value.
-     - Row ``offset_loop`` (bench ``loops``) and row ``startup``. The planted
-       fault that swaps the inputs is not built yet.
+     - Row ``offset_loop`` (bench ``loops``), which also sweeps an open copy
+       of the loop at DC, and row ``startup``. Fault
+       ``integrator_inputs_swapped`` in ``signoff/divtail.toml``.
    * - 9
      - Rtc at 60% gave a residue of 15.0% at tt, too close to the limit for a
        planted fault.
      - minor
      - The planted fault halves Rtc.
-     - The planted fault is not built yet.
+     - Fault ``shaper_rtc_half``. On the present network, where R3 loads X,
+       it leaves the residue at 1.2 to 6.2 % and is not caught; it is listed
+       as a miss (``doc/failures/shaper-rtc-fault-residue.rst``).
    * - 10
      - A start-up run held to a 1 ns step cost about 40 CPU-minutes.
      - minor
@@ -132,10 +136,9 @@ Second review
        runs at 5 µA because 20 µA through its sink and source would alone cost
        about 1,100 e of noise.
      - serious
-     - None yet. The conflict between the bias and the 900 e limit stands
-       declared, and the 5 µA design is kept.
-     - Row ``input_bias`` (bench ``supply``), listed as unmet in
-       ``signoff/pending``.
+     - The 900 e limit binds and the 5 µA design is kept (finding 16 below).
+     - Row ``input_bias`` (bench ``loops``), out of reach with three
+       records, listed as unmet in ``signoff/pending``.
 
 Review of the first cut
 -----------------------
