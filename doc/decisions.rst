@@ -21,8 +21,8 @@ ENC aim
 -------
 
 The channel was aimed at 800 e rms or less at ss_hot, to leave room for the
-drawn core. The schematic sign-off run gives 863 e rms, and 856 e with the
-shaper extracted. The sink and source resistors still give about 400 e each
+drawn core. The schematic sign-off run gave 863 e rms, and the run with the
+core extracted gives 869 e rms. The sink and source resistors still give about 400 e each
 at ss_hot. The stretch row of 600 e is not expected at 1.8 V.
 
 Level of N4
@@ -33,13 +33,12 @@ its drop above it and the gain stage's NMOS pair needs about 0.9 V of common
 mode below it. N4 rests at the shaper's reference VR, which is a diode-
 connected NMOS with RTRIM (16 µm) in series, so it follows the gain stage's
 threshold over the corners. Over 30 fixed-seed mismatch samples at each
-corner the schematic gives 0.935 to 0.958 V at tt, 0.956 to 0.980 V at
-ss_cold, 0.960 to 0.985 V at ss_hot and 0.909 to 0.931 V at ff_cold (row
-``n4_level``).
+corner, the sign-off run with the core extracted gives 0.913 V at the lowest
+(ff_cold) and 0.986 V at the highest (ss_hot) (row ``n4_level``).
 
 With VTCD at VSS only R3 holds N4, so any net current from the follower moves
-it about three times as far. Over the same samples N4 then spans 0.898 to
-1.011 V at the corners, and a few samples leave the window. The nominal
+it about three times as far. Over the same samples on the schematic N4 then
+spans 0.898 to 1.011 V at the corners, and a few samples leave the window. The nominal
 corners stay inside it (row ``tcd_n4_level``), and the sample spread is
 listed in signoff/pending.
 

@@ -41,59 +41,67 @@ The zero sits at C3·(R3 ∥ Rtc), not at Rtc·C3. Bench `loops` prints τtc, τ
 
 ## Results
 
-All figures below come from the schematic (transistor-level ngspice, no layout extracted yet), from one `signoff run signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold, with 30 fixed-seed mismatch samples of the offset at tt, where the tool draws them. ENC figures are estimates from `.noise`. The worst corner is named.
+The figures below come from one run of `make test` on a clean clone (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and row n4_level takes 30 at each corner. ENC figures are estimates from `.noise`. The worst corner is named.
 
-| row | limit | worst | at | range over corners | status |
+| row | limit | worst | at | range | status |
 |---|---|---|---|---|---|
-| delta gain | 15 to 30 mV/fC | 15.7 mV/fC | ss_hot | 15.7 to 24.5 | met |
-| peaking time | 25 to 45 ns | 43.2 ns | ss_hot | 32.8 to 43.2 | met |
-| ENC at 5 pF | at most 900 e | 913 e | ss_hot | 778 to 913 | missed |
-| ENC stretch | at most 600 e | 913 e | ss_hot | 778 to 913 | missed (stretch) |
-| ENC slope, 2 to 10 pF | at most 60 e/pF | 57.9 e/pF | ff_cold | 37.7 to 57.9 | met (stretch) |
-| tail residue, 200 ns after peak | at most 15% | 6.5% | ss_hot | 1.2 to 6.5 | met |
-| tail undershoot | under 10% | 7.2% | ss_hot | 0.1 to 7.2 | met |
-| linearity, ±50,000 e | at most 2% | 2.18% | ss_hot | 0.56 to 2.18 | missed |
-| output offset, 30 samples | at most 10 mV | 4.3 mV | tt | 0.03 to 4.3 | met |
-| supply current | at most 2.0 mA | 1.43 mA | tt | | met |
-| follower loop phase margin | at least 60° | 63° | ss_cold | 63 to 71 | met |
-| gm3/gm4 loop phase margin | at least 60° | 70° | ss_cold | 70 to 72 | met |
-| offset loop phase margin | at least 60° | 74° | ff_cold | 74 to 75 | met |
-| offset loop time constant | at least 50 µs | 60.5 µs | ff_cold | 60.5 to 98.6 | met |
-| start-up to within 5 mV | at most 2 ms | 1.01 ms | ss_cold | 0.72 to 1.01 | met |
-| N4 level, VTCD at VDD and at VSS | 0.90 to 1.00 V | 0.903 V | ff_cold | 0.903 to 0.955 | met |
-| gain with VTCD at VSS | at least 10 mV/fC | 16.8 mV/fC | ss_hot | 16.8 to 26.7 | met |
-| input bias | about 20 µA | 4.95 µA | all | | missed, see below |
-| model against transistors | within 5% | | | | model not built |
+| delta gain | 15 to 30 mV/fC | 16.97 mV/fC | ss_hot | 16.97 to 25.29 | met |
+| peaking time | 25 to 45 ns | 41.7 ns | ss_hot | 31.9 to 41.7 | met |
+| ENC at 5 pF | at most 900 e | 869 e | ss_hot | 741 to 869 | met, extracted core |
+| ENC stretch | at most 600 e | 869 e | ss_hot | 741 to 869 | missed (stretch) |
+| ENC slope, 2 to 10 pF | at most 60 e/pF | 46.4 e/pF | ff_cold | 30.9 to 46.4 | met (stretch) |
+| tail residue, 200 ns after peak | at most 15 % | 4.76 % | ff_cold | 0.99 to 4.76 | met |
+| tail undershoot | under 10 % | 5.85 % | ss_hot | 0.09 to 5.85 | met |
+| linearity, ±50,000 e | at most 2 % | 1.09 % | ss_hot | 0.53 to 1.09 | met |
+| output offset, 30 samples | at most 10 mV | 2.81 mV | tt | 0.03 to 2.81 | met |
+| supply current | at most 2.0 mA | 1.735 mA | tt | | met |
+| follower loop phase margin | at least 60° | 69.2° | ss_cold | 69.2 to 81.7 | met |
+| gm3/gm4 loop phase margin | at least 60° | 70.6° | ff_cold | 70.6 to 74.4 | met |
+| offset loop phase margin | at least 60° | 73.9° | ff_cold | 73.9 to 74.9 | met |
+| offset loop time constant | at least 50 µs | 60.8 µs | ff_cold | 60.8 to 99.4 | met |
+| start-up to within 5 mV | at most 2 ms | 1.04 ms | ss_cold | 0.73 to 1.04 | met |
+| N4 level, 30 samples at each corner | 0.90 to 1.00 V | 0.913 V | ff_cold | 0.913 to 0.986 | met |
+| N4 level with VTCD at VSS | 0.90 to 1.00 V | 0.921 V | ff_cold | 0.921 to 0.985 | met |
+| gain with VTCD at VSS | at least 10 mV/fC | 18.1 mV/fC | ss_hot | 18.1 to 27.4 | met |
+| input bias | about 20 µA | 4.96 µA | ss_cold | 4.96 to 5.02 | out of reach, printed as unmet |
+| model against transistors | within 5 % | | | | model not built |
 
-The follower is biased at 5 µA, not at the 20 µA that the specification names, because 20 µA through its degenerated sink and source would alone cost about 1,100 e against the 900 e limit. This conflict is declared in `doc/design_review.rst` and stays listed in `signoff/pending`. The noise bench also prints each block's share of the ENC. At ss_hot the follower gives 637 e, the shaper 292 e and the bias cell 102 e.
+The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is 1.09 % at tt and at most 4.80 % (ss_cold). The follower is 243 × 218 µm and the shaper 66 × 61 µm.
 
-Not built yet, and listed in `signoff/pending`: the real-number model, the planted faults, the drawn and extracted core with its own configuration, and the block runs at the crossings of the specification's ranges.
+The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the buffer's output cascode at the ff, 70 C, 1.71 V crossing, the spread of N4 over mismatch with VTCD at VSS, and the four cells whose schematics are not yet redrawn. `doc/decisions.rst` gives the decisions behind these numbers.
+
+At tt, bench `loops` fits τin = 2.2 ns, τs = 36.1 ns, Q = 0.52, τtc = 211 ns, g3 = 3.66 µS and gm4·Rtc = 2.36, with 75.9 fF in all at N4.
 
 ## Using it
 
-You need the tools of the project's machine: ngspice, xschem, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 and `signoff`, the project's sign-off command, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every row not yet met, with its best figure, and every part not yet built.
+You need the tools of the project's machine: ngspice, xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3 and `signoff`, the project's sign-off command, which is installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists every row not yet met, with its best figure, and every part not yet built.
 
-On a fresh machine, this command sets up and runs the main job, the channel's sign-off over every corner and the mismatch samples:
+On a fresh machine, this command sets up and runs the main job, the sign-off of the drawn core and of the whole channel over every corner and the mismatch samples, and prints how long each took:
 
     make signoff
 
-and this one sets up and runs the tests (the ENC estimator's pytest cases, then the whole sign-off):
+and this one sets up and runs the tests (the ENC estimator's pytest cases, then the same sign-off):
 
     make test
 
 While you design, run one bench at one corner:
 
-    make netlist
+    make netlist layout
     signoff sim signoff/divtail.toml delta --corner tt
+
+`make crossings` runs each block's own bench at the crossings of the specification's ranges and writes `doc/crossings.rst`. It is not part of the tests.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | the six leaf cells, xschem schematics |
+| `layout/` | the Magic scripts that draw the follower and the shaper |
 | `spice/divtail_channel.spice` | the channel above the cells, with estimated wire loads |
-| `benches/` | the channel's ngspice benches and their fixture |
+| `benches/` | the channel's ngspice benches, their fixture and the loop bench's script |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the notes on design failures |
+| `scripts/` | the crossing runs and the sorted-netlist comparison |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | the estimator's pytest cases and the planted faults |
+| `doc/` | the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
