@@ -12,7 +12,8 @@ xintegrator VDD VSS outp outn VCOMP_INT ib_int divtail_integrator
 xbuffer VDD VSS outp outn IOUTP IOUTN ib_buf divtail_buffer
 
 * Estimated wire loads
-* N4 joins the two drawn cells, whose extracted netlists carry its wiring.
+* N4 has no entry: it joins the two drawn cells, whose extracted netlists
+* carry their own parts of it. Its short run to the gain stage is not estimated.
 cw_in IN VSS 60f
 cw_outp outp VSS 20f
 cw_outn outn VSS 20f
