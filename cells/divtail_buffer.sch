@@ -74,15 +74,15 @@ T {low-Vt, own well, wide for low 2/gm} 1840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=MCP W=900 L=0.5 nf=1 mult=1 ad=261 as=261 pd=1800.58 ps=1800.58 nrd=0.000322 nrs=0.000322 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l41 lab=DP}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l42 lab=IOUTN}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l43 lab=CG}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l44 lab=DP}
-T {cascode for Rout, gate at VSS} 2040 240 0 0 0.2 0.2 {}
+T {cascode for Rout, gate on CG} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 200 0 0 {name=MCN W=900 L=0.5 nf=1 mult=1 ad=261 as=261 pd=1800.58 ps=1800.58 nrd=0.000322 nrs=0.000322 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l45 lab=DN}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l46 lab=IOUTP}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l47 lab=CG}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l48 lab=DN}
-T {cascode for Rout, gate at VSS} 2240 240 0 0 0.2 0.2 {}
+T {cascode for Rout, gate on CG} 2240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2400 200 0 0 {name=RP1 L=22 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 170 0 1 {name=l49 lab=TAIL}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l50 lab=SP}
@@ -101,3 +101,14 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 3000 200 0 0 {name=RN2 L=22 model=res_high
 C {devices/lab_pin.sym} 3000 170 0 1 {name=l58 lab=TAIL}
 C {devices/lab_pin.sym} 3000 230 0 1 {name=l59 lab=SN}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 200 0 0 {name=MRC W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3220 170 0 1 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 3220 230 0 1 {name=l62 lab=CG}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=l63 lab=IB_BUF}
+C {devices/lab_pin.sym} 3220 200 0 1 {name=l64 lab=VDD}
+T {copy of the bias for the cascode gate} 3240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3400 200 0 0 {name=RCG L=14 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 170 0 1 {name=l65 lab=CG}
+C {devices/lab_pin.sym} 3400 230 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 3380 200 0 0 {name=l67 lab=VSS}
+T {0.13 to 0.19 V, lifts the cascode sources above the pins} 3440 240 0 0 0.2 0.2 {}

@@ -59,3 +59,22 @@ bench ``loops`` breaks each one in a copy of the simulated netlist: the
 follower at MCG's gate, where the amplifier drives it, and the shaper at the
 gate of the gm4 input device on N4. Both points are high-impedance gates, and
 Tian's double injection accounts for their loading.
+
+Rtc fault against the tail residue
+----------------------------------
+
+The planted fault that halves Rtc was expected to leave 18 to 22 % of the
+peak 200 ns after it. On this network it leaves 1.2 to 6.2 %, against the
+15 % limit, so row ``tail_residue`` does not catch it
+(doc/failures/shaper-rtc-fault-residue.rst). Because R3 loads X, the zero sits
+at C3·(R3 ∥ Rtc), and halving Rtc moves R3 ∥ Rtc only from 207 kΩ to
+162 kΩ, which puts τtc near 165 ns in place of 211 ns at tt. The part of
+the 200 ns tail that a 165 ns zero leaves uncancelled is small next to the
+peak and has decayed further by the time it is read, so the tail bench gives
+1.58 % at tt with the fault in place. The same low sensitivity is what holds
+the untrimmed residue at 0.99 to 4.76 % over the corners.
+
+Moving R3 so that it no longer loads X would make the fault visible but would
+put the whole residue at the mercy of Rtc's spread, and the network was kept
+as it is. The fault entry stays in ``signoff/divtail.toml`` as a listed miss
+in ``signoff/pending``.

@@ -99,7 +99,10 @@ let ioutp_dc_ua = 1e6*i(vsensep)
 let ioutn_dc_ua = 1e6*i(vsensen)
 print supply_current_ua ioutp_dc_ua ioutn_dc_ua
 let margin_cascode_v = @m.x1.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print margin_cascode_v
+let margin_pair_v = @m.x1.xmn1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmn1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_tail_v = @m.x1.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cascode_gate_v = v(x1.cg)
+print margin_cascode_v margin_pair_v margin_tail_v cascode_gate_v
 
 echo "buffer: Gm and offset"
 dc VD -0.2 0.2 1m

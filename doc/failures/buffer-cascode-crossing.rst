@@ -23,9 +23,13 @@ block bench. Their margin at that crossing rose to 0.57 V, but at tt the
 higher source voltage starved the input pair: Gm fell from 1.0 to 0.26 mA/V
 and the linearity error rose from 0.44 % to 3.8 %. The change was not kept.
 
-Status
-------
+Fix
+---
 
-The buffer is not mended. The crossing is listed in signoff/pending. A fix
-needs a cascode gate bias a little above VSS that tracks the PMOS threshold,
-rather than the supply rail.
+The cascode gates now sit on CG, a copy of the buffer's 10 µA bias (MRC) into
+a 14 µm res_high_po_0p35 resistor (RCG) to VSS. CG stands at 0.13 to 0.19 V,
+so the cascode sources rise by that much over the rail while the device stays
+low-threshold. In the buffer's block bench (``make crossings``, schematic) the
+cascode margin at ff_hot_low is now 98 mV and the output resistance 337 kOhm,
+the input pair keeps at least 0.22 V of margin at every crossing, and Gm is
+0.99 mA/V at tt. The extra branch draws 10 µA.
