@@ -49,14 +49,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -800 0 0 {name=R4C L=149.4 model=res_
 T {degeneration for low noise} 1315 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -800 0 0 {name=R4D L=149.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {degeneration for low noise} 1015 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -680 0 0 {name=MPINV W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {static inverter} 2132 -652 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -560 0 0 {name=MNINV W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {static inverter} 2132 -532 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -680 0 1 {name=MPOFF W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {holds the gm4 mirror off} 1572 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -680 2 1 {name=MNOFF W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {grounds X when gm4 is off} 732 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -680 2 1 {name=MPTIE W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {ties X to VR when VTCD is low, low-Vt PMOS because an NMOS at VR has no overdrive at ss, 0 C} 732 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -560 2 1 {name=R3 L=315.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {gm3, linear and quiet} 215 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 420 -690 2 1 {name=RTC L=796.8 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -68,8 +64,8 @@ T {one unit, sets tau4 with gm3, about 80 fF total with the follower} 115 -150 0
 C {devices/lab_pin.sym} 160 -560 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 800 -600 0 0 {name=l2 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 380 -690 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 -680 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 660 -680 0 0 {name=l5 sig_type=std_logic lab=VTCDB}
+C {devices/lab_pin.sym} 780 -680 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 -680 0 0 {name=l5 sig_type=std_logic lab=VTCD}
 C {devices/lab_pin.sym} 570 -780 1 0 {name=l6 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 960 -800 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 -400 0 0 {name=l8 sig_type=std_logic lab=VSS}
@@ -104,8 +100,6 @@ C {devices/lab_pin.sym} 2220 -560 0 0 {name=l36 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 2620 -800 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2760 -680 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 2660 -740 0 0 {name=l39 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 2200 -620 0 1 {name=l40 sig_type=std_logic lab=VTCDB}
-C {devices/lab_pin.sym} 2000 -620 0 0 {name=l41 sig_type=std_logic lab=VTCD}
 N 0 -900 1000 -900 {lab=VDD}
 N 1000 -900 1300 -900 {lab=VDD}
 N 1300 -900 1560 -900 {lab=VDD}
@@ -139,9 +133,9 @@ N 500 -600 500 -230 {lab=X}
 N 500 -170 500 0 {lab=VSS}
 N 400 -690 380 -690 {lab=VSS}
 N 420 -600 420 -660 {lab=X}
-N 720 -680 780 -680 {lab=VSS}
+N 720 -680 780 -680 {lab=VDD}
 N 720 -650 720 -600 {lab=X}
-N 680 -680 660 -680 {lab=VTCDB}
+N 680 -680 660 -680 {lab=VTCD}
 N 420 -720 420 -760 {lab=VR}
 N 420 -760 570 -760 {lab=VR}
 N 570 -760 720 -760 {lab=VR}
@@ -239,17 +233,5 @@ N 2660 -650 2660 -600 {lab=IB_SH}
 N 2660 -600 2820 -600 {lab=IB_SH}
 N 2660 -600 2540 -600 {lab=IB_SH}
 N 2540 -600 2540 -680 {lab=IB_SH}
-N 2120 -680 2120 -710 {lab=VDD}
-N 2120 -560 2120 -530 {lab=VSS}
-N 2120 -900 2120 -710 {lab=VDD}
-N 2120 -530 2120 0 {lab=VSS}
-N 2120 -650 2120 -620 {lab=VTCDB}
-N 2120 -620 2120 -590 {lab=VTCDB}
-N 2120 -620 2200 -620 {lab=VTCDB}
-N 2080 -680 2040 -680 {lab=VTCD}
-N 2040 -680 2040 -620 {lab=VTCD}
-N 2040 -620 2040 -560 {lab=VTCD}
-N 2040 -560 2080 -560 {lab=VTCD}
-N 2040 -620 2000 -620 {lab=VTCD}
 T {divtail_shaper} 0 -1100 0 0 0.8 0.8 {}
 T {gm3/gm4 shaper with tail cancellation at N4} 0 -1010 0 0 0.4 0.4 {}

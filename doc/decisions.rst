@@ -36,11 +36,14 @@ threshold over the corners. Over 30 fixed-seed mismatch samples at each
 corner, the sign-off run with the core extracted gives 0.913 V at the lowest
 (ff_cold) and 0.986 V at the highest (ss_hot) (row ``n4_level``).
 
-With VTCD at VSS only R3 holds N4, so any net current from the follower moves
-it about three times as far. Over the same samples on the schematic N4 then
-spans 0.898 to 1.011 V at the corners, and a few samples leave the window. The nominal
-corners stay inside it (row ``tcd_n4_level``), and the sample spread is
-listed in signoff/pending.
+With VTCD at VSS only R3 holds N4, so the follower's net output current
+moves it about twice as far as with the gm4 loop on, which holds N4 within a
+few millivolts of VR. Over the same samples with the core extracted, N4 then
+spans 0.957 to 1.0002 V at ss_hot, and one sample is 0.2 mV over the window
+(row ``tcd_n4_level_samples``, listed in signoff/pending). The nominal corners
+stay inside it (row ``tcd_n4_level``). The switch that ties X to VR was an
+NMOS that did not conduct at ss, 0 C, and is now a low-threshold PMOS
+(doc/failures/shaper-vtcd-switch.rst).
 
 Output resistance of the follower
 ---------------------------------

@@ -33,12 +33,11 @@ Shaper
 ------
 
 N4 enters at the left edge. R3 rises from N4 to X, and the tail network hangs
-from X: Rtc and MNOFF to VR above, C3 to VSS below. The gm4 transconductor
+from X: Rtc and MPTIE to VR above, C3 to VSS below. The gm4 transconductor
 takes N4 at the gate of MN4B and drives X from the drains of MN4B and MP4B,
 so the loop through R3 and gm4 is closed at N4. The tail switch MNSW and the
 tail source MNT4 sit below the pair. The bias (MPN, MPR, MPB from IB_SH, the
-NBIAS diode and the VR reference) and the static inverter for VTCD are on the
-right.
+NBIAS diode and the VR reference) are on the right.
 
 Drawing conventions
 -------------------
@@ -56,7 +55,7 @@ bias and control lines that cross the sheet:
    * - divtail_follower
      - PGF, IB_AMP, NG, VREF_IN, and VDD or VSS at device bodies
    * - divtail_shaper
-     - VR, VTCD, VTCDB, IB_SH, and VDD or VSS at device bodies
+     - VR, VTCD, IB_SH, and VDD or VSS at device bodies
 
 Every internal net carries its name on a small wire label, so the netlist
 keeps the same net names (SREFA, DNREF, GATE, X, VR and so on). A body

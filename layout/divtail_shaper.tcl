@@ -13,10 +13,8 @@ array set mos {
     MN4B  {4 1 2}
     MP4A  {2 1 2}
     MP4B  {2 1 2}
-    MPINV {1 0.5 1}
-    MNINV {1 0.5 1}
     MPOFF {1 0.5 1}
-    MNOFF {2 0.5 1}
+    MPTIE {2 0.5 1}
 }
 
 # Poly resistors (res_high_po_0p35): length, snake fingers
@@ -357,11 +355,10 @@ set x [fingers ma2 [expr {$x + $island_gap}] $y_mirror $wp4 $lp4 plvt {D4A P4A} 
 set x [fingers md2 [expr {$x + $island_gap}] $y_mirror $wp4 $lp4 plvt {VDD VDD} {VDD} {b}]
 hwire locali $row(ma1,ht) $row(ma1,g0) $row(ma2,g0) 0.17
 
-# VTCD gates on the well side
-lassign $mos(MPINV) wi li nfi
+# VTCD gate on the well side
+lassign $mos(MPOFF) wi li nfi
 set x_logic [expr {$x + 1.2}]
-set x [fingers mpi $x_logic $y_mirror $wi $li p {D4A VDD VTCDB} {VTCD VTCD} {t t}]
-gate_strap mpi t 0 1
+set x [fingers mpi $x_logic $y_mirror $wi $li p {D4A VDD} {VTCD} {t}]
 set y_ntap 0.6
 tap_strip n [expr {$x_pair + 0.2}] [expr {$x - 0.2}] $y_ntap
 rect nwell [expr {$x_pair - 0.6}] [expr {$y_ntap - 0.4}] [expr {$x + 0.3}] [expr {$row(ma1,top) + 0.35}]
@@ -372,13 +369,14 @@ foreach tag {md1 md2} {
         [expr {$row($tag,c1) + 0.085}] $row($tag,y0)
 }
 
-# VTCD switch devices beside the pair
-puts "divtail_shaper: VTCD switches"
-lassign $mos(MNOFF) wo lo nfo
-lassign $mos(MNINV) wn ln nfn
+# X-to-VR switch beside the pair, in an arm of the mirror's well
+puts "divtail_shaper: VTCD switch"
+lassign $mos(MPTIE) wo lo nfo
 set y_switch 8.5
-set x [fingers mnoff [expr {$ring(x1) + 0.85}] $y_switch $wo $lo n {VR X} {VTCDB} {b}]
-set x [fingers mninv [expr {$x + 1.0}] $y_switch $wn $ln n {VTCDB VSS} {VTCD} {t}]
+set x [fingers mtie [expr {$ring(x1) + 0.85}] $y_switch $wo $lo plvt {VR X} {VTCD} {b}]
+rect nwell [expr {$ring(x1) + 0.46}] [expr {$row(ma1,top)}] [expr {$row(mtie,x1) + 0.4}] [expr {$row(mtie,top) + 0.4}]
+set x_gate_run [expr {$row(mtie,x1) + 0.5}]
+set x_link [expr {$row(mtie,x1) + 1.935}]
 
 # NMOS bias row
 puts "divtail_shaper: NMOS bias"
@@ -397,7 +395,7 @@ fingers mnb 1.5 7.0 $w $l n {VSS NBIAS} {NBIAS} {t}
 # Substrate taps
 set x_ptap_left_end [expr {$row(mnsw,x1) + 0.3}]
 tap_strip p 1.0 $x_ptap_left_end 0.6
-set x_ptap_right [expr {$row(mpi,x1) + 1.0}]
+set x_ptap_right [expr {$x_gate_run + 0.64}]
 tap_strip p $x_ptap_right [expr {$x_field_end - 0.2}] 0.6
 
 # PMOS bias row
@@ -556,8 +554,8 @@ mcon $x_vr_left $row(pa1,hb)
 drop $x_vr_left $row(pa1,hb) $y_strap(VR)
 lappend strap(VR) $x_vr_left
 mcon $x_vr_right $row(pa1,hb)
-hwire metal1 $row(pa1,hb) $x_vr_right $row(mnoff,c0) 0.29
-vwire metal1 $row(mnoff,c0) $row(pa1,hb) $row(mnoff,y0) 0.23
+hwire metal1 $row(pa1,hb) $x_vr_right $row(mtie,c0) 0.29
+vwire metal1 $row(mtie,c0) $row(pa1,hb) $row(mtie,y0) 0.23
 
 # Mirror sources to their straps
 foreach {tag k net} {ma1 0 P4A  ma2 1 P4A  mb 0 P4B  mb 2 P4B} {
@@ -627,7 +625,7 @@ via1 $row(ma2,c0) 3.1
 via1 $row(mpi,c0) 3.1
 hwire metal2 3.1 $row(ma2,c0) $row(mpi,c0) 0.26
 
-# X: pair drain, mirror drain, MNOFF, R3 and RTC ends, C3
+# X: pair drain, mirror drain, MPTIE, R3 and RTC ends, C3
 set y_x 13.9
 vwire metal1 $row(pb,c1) $row(mb,y1) $row(pb,y0) 0.23
 drop $row(pb,c1) $row(pb,y1) $y_x
@@ -635,38 +633,30 @@ lassign [head R3 1] x3 y3
 lassign [head RTC 0] xtc ytc
 hwire metal1 $y3 $x3 $xtc 0.29
 drop $xtc $ytc $y_x
-drop $row(mnoff,c1) $row(mnoff,y1) $y_x
-hwire metal2 $y_x $row(pb,c1) $row(mnoff,c1) 0.26
+drop $row(mtie,c1) $row(mtie,y1) $y_x
+hwire metal2 $y_x $row(pb,c1) $row(mtie,c1) 0.26
 
 # N4: pair gates straight up to R3
 lassign [head R3 0] xn4 yn4
 mcon $row(pb,g0) $row(pb,ht)
 vwire metal1 $xn4 $row(pb,ht) [expr {$yn4 + 0.4}] 0.23
 
-# VTCD logic
-set x_vtcdb [expr {$row(mpi,c2) + 0.5}]
-hwire metal1 3.3 $row(mpi,c2) $x_vtcdb 0.23
-vwire metal1 $x_vtcdb 3.3 $row(mnoff,hb) 0.23
-rect locali $row(mnoff,g0) [expr {$row(mnoff,hb) - 0.085}] [expr {$x_vtcdb + 0.085}] [expr {$row(mnoff,hb) + 0.085}]
-mcon $x_vtcdb $row(mnoff,hb)
-hwire metal1 $row(mnoff,hb) $x_vtcdb $row(mninv,c0) 0.23
-vwire metal1 $row(mninv,c0) $row(mnoff,hb) $row(mninv,y0) 0.23
+# VTCD to MPOFF and MPTIE
 vwire metal1 $row(mpi,c1) $y_ntap $row(mpi,y0) 0.23
+rect locali $row(mtie,g0) [expr {$row(mtie,hb) - 0.085}] [expr {$x_gate_run + 0.085}] [expr {$row(mtie,hb) + 0.085}]
+mcon $x_gate_run $row(mtie,hb)
+vwire metal1 $x_gate_run $row(mpi,ht) $row(mtie,hb) 0.23
+mcon $x_gate_run $row(mpi,ht)
 
 set y_vtcd -0.4
-set x_vtcd [expr {$x_vtcdb + 0.6}]
-set x_vtcd_up [expr {$row(mninv,c1) + 0.5}]
-rect locali $row(mpi,g1) [expr {$row(mpi,ht) - 0.085}] [expr {$x_vtcd + 0.085}] [expr {$row(mpi,ht) + 0.085}]
+set x_vtcd [expr {$x_gate_run + 0.6}]
+set x_vtcd_up [expr {$x_link + 0.5}]
+rect locali $row(mpi,g0) [expr {$row(mpi,ht) - 0.085}] [expr {$x_vtcd + 0.085}] [expr {$row(mpi,ht) + 0.085}]
 mcon $x_vtcd $row(mpi,ht)
 set y_via [expr {$row(mpi,ht) + 0.45}]
 vwire metal1 $x_vtcd $row(mpi,ht) $y_via 0.23
 via1 $x_vtcd $y_via
 hwire metal2 $y_via $x_vtcd $x_vtcd_up 0.26
-rect locali $row(mninv,g0) [expr {$row(mninv,ht) - 0.085}] [expr {$x_vtcd_up + 0.085}] [expr {$row(mninv,ht) + 0.085}]
-mcon $x_vtcd_up $row(mninv,ht)
-set y_via [expr {$row(mninv,ht) + 0.45}]
-vwire metal1 $x_vtcd_up $row(mninv,ht) $y_via 0.23
-via1 $x_vtcd_up $y_via
 vwire metal2 $x_vtcd_up $y_vtcd $y_via 0.26
 mcon $row(mnsw,g0) $row(mnsw,hb)
 set y_via [expr {$row(mnsw,hb) - 0.5}]
@@ -675,14 +665,14 @@ via1 $row(mnsw,g0) $y_via
 vwire metal2 $row(mnsw,g0) $y_vtcd $y_via 0.26
 hwire metal2 $y_vtcd $row(mnsw,g0) $x_vtcd_up 0.26
 
-# Substrate: pair ring to the inverter source and the right rail
+# Substrate: pair ring to the right rail
 set y_link 10.9
-vwire metal1 $row(mninv,c1) 0.6 $y_link 0.23
-via1 $row(mninv,c1) $y_link
+vwire metal1 $x_link 0.6 $y_link 0.23
+via1 $x_link $y_link
 mcon $ring(x1) [expr {$y_link + 0.35}]
 vwire metal1 $ring(x1) $y_link [expr {$y_link + 0.35}] 0.29
 via1 $ring(x1) $y_link
-hwire metal2 $y_link $ring(x1) $row(mninv,c1) 0.26
+hwire metal2 $y_link $ring(x1) $x_link 0.26
 
 # Wiring above the field
 set y_top(VR) [expr {$y_field_top + 0.45}]
