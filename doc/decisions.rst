@@ -33,14 +33,15 @@ its drop above it and the gain stage's NMOS pair needs about 0.9 V of common
 mode below it. N4 rests at the shaper's reference VR, which is a diode-
 connected NMOS with RTRIM (16 µm) in series, so it follows the gain stage's
 threshold over the corners. Over 30 fixed-seed mismatch samples at each
-corner, the sign-off run with the core extracted gives 0.913 V at the lowest
-(ff_cold) and 0.986 V at the highest (ss_hot) (row ``n4_level``).
+corner, the sign-off run with the core extracted gives 0.911 V at the lowest
+(ff_cold) and 0.988 V at the highest (ss_hot) (row ``n4_level``).
 
 With VTCD at VSS only R3 holds N4, so the follower's net output current
 moves it about twice as far as with the gm4 loop on, which holds N4 within a
 few millivolts of VR. Over the same samples with the core extracted, N4 then
-spans 0.957 to 1.0002 V at ss_hot, and one sample is 0.2 mV over the window
-(row ``tcd_n4_level_samples``, listed in signoff/pending). The nominal corners
+spans 0.898 V (ff_cold) to 1.0002 V (ss_hot), so one sample falls 2 mV under
+the window and one 0.2 mV over it (row ``tcd_n4_level_samples``, listed in
+signoff/pending). The nominal corners
 stay inside it (row ``tcd_n4_level``). The switch that ties X to VR was an
 NMOS that did not conduct at ss, 0 C, and is now a low-threshold PMOS
 (doc/failures/shaper-vtcd-switch.rst).
@@ -75,7 +76,7 @@ at C3·(R3 ∥ Rtc), and halving Rtc moves R3 ∥ Rtc only from 207 kΩ to
 the 200 ns tail that a 165 ns zero leaves uncancelled is small next to the
 peak and has decayed further by the time it is read, so the tail bench gives
 1.58 % at tt with the fault in place. The same low sensitivity is what holds
-the untrimmed residue at 0.99 to 4.76 % over the corners.
+the untrimmed residue at 0.98 to 4.77 % over the corners.
 
 Moving R3 so that it no longer loads X would make the fault visible but would
 put the whole residue at the mercy of Rtc's spread, and the network was kept

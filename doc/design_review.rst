@@ -119,11 +119,12 @@ Second review
      - gm3 is a poly resistor from N4 to X and gm4 a balanced
        transconductor into X, so no standing current flows into N4 and N4
        rests at the shaper's reference. VTCD at VSS turns gm4 off and ties X
-       to the reference. The follower's source is trimmed so that its net DC
-       current into N4 is near zero. N4 moves by 1.1 to 10.4 mV between the two
-       states in the sign-off run.
+       to the reference through a low-threshold PMOS. The follower's sink and
+       source are matched mirrors, so its net DC current into N4 is near
+       zero. N4 moves by 1.9 to 10.9 mV between the two states in the
+       sign-off run.
      - Bench ``tcd`` with rows ``tcd_function``, ``tcd_n4_level``,
-       ``tcd_offset`` and ``n4_level``.
+       ``tcd_n4_level_samples``, ``tcd_offset`` and ``n4_level``.
    * - A2
      - The offset loop was sized at exactly 50 µs at tt, so the fast corner
        gave about 37 µs and no row saw it.

@@ -26,5 +26,7 @@ at every corner, and X stays within 0.5 mV of VR. The same 30 samples now
 give 0.956 to 1.000 V at ss_cold and 0.957 to 1.0002 V at ss_hot, so one
 sample at ss_hot is still 0.2 mV over the window. What is left is the
 follower's net current through R3 alone (13.5 mV in that sample); a switch
-four times as wide moves it by 0.3 mV. The row ``tcd_n4_level_samples`` stays
-in signoff/pending with its figures.
+four times as wide moves it by 0.3 mV. At ff_cold, where the NMOS switch had
+conducted, the sign-off run still gives 0.898 V in one sample, 2 mV under the
+window. The row ``tcd_n4_level_samples`` stays in signoff/pending with its
+figures.
