@@ -35,7 +35,7 @@ $(BUILD)/cells/%.spice: cells/%.sch
 layout: $(DRAWN_GDS)
 
 # Draw a core cell with its Magic script
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p $(@D)
 	@echo "layout $*"
 	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }

@@ -83,6 +83,7 @@ let shaper_pm_deg = 180 + shaper_phase
 let shaper_fu_mhz = shaper_fu / 1e6
 meas ac shaper_t_dc find tmag at=1k
 print shaper_pm_deg shaper_fu_mhz shaper_t_dc
+
 * Figures of the fitted closed-loop responses, printed for information
 * The follower's current gain is N4's response to IN over N4's response to
 * itself, and its Q comes from a second-order fit where the phase passes -90.
@@ -91,7 +92,8 @@ let h = ac5.n4 / ac6.n4
 let hmag = mag(h)
 let hph = 180 * cph(h) / pi
 meas ac f90 when hph=-90 cross=1
-meas ac follower_q find hmag at=$&f90
+meas ac hmag_f90 find hmag at=$&f90
+let follower_q = hmag_f90
 meas ac f3db when hmag=0.7071 fall=1
 let follower_tauin_ns = 1e9 / (2 * pi * f3db)
 print follower_q follower_tauin_ns

@@ -32,46 +32,15 @@ set stack_y 4.0
 set amp_x 97.0
 set trim_x 166.0
 
-# Paint helpers
-proc um {v} { return [expr {round($v * 200.0)}] }
-
-proc r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    r m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    r m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    r m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    r m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc mcon {x y} {
-    r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
+# Load the drawing primitives
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
 
 # Wire helpers
 proc hbar {layer x1 x2 y w} {
-    r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
 proc vbar {layer x y1 y2 w} {
-    r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
 # Build the items of a finger group (source, gate, drain, gate, source ...)
@@ -104,38 +73,38 @@ proc island {tag x y w l fet items side} {
         set net [lindex $items $i]
         if {$i % 2 == 0} {
             set xc [expr {$x + 0.145}]
-            r $diff $x $y [expr {$x + 0.29}] $yt
+            rect $diff $x $y [expr {$x + 0.29}] $yt
             set ya $y
             set yb $yt
             if {[lsearch $short_nets $net] >= 0} {
                 # Contact a low-current signal strip only at its strap end
                 if {$side eq "b"} { set ya [expr {$yt - $short_len}] } else { set yb [expr {$y + $short_len}] }
             }
-            r li [expr {$xc - 0.085}] [expr {$ya - 0.02}] [expr {$xc + 0.085}] [expr {$yb + 0.02}]
-            r $cont [expr {$xc - 0.085}] [expr {$ya + 0.06}] [expr {$xc + 0.085}] [expr {$yb - 0.06}]
-            r mcon [expr {$xc - 0.085}] [expr {$ya + 0.06}] [expr {$xc + 0.085}] [expr {$yb - 0.06}]
-            r m1 [expr {$xc - 0.115}] $ya [expr {$xc + 0.115}] $yb
+            rect li [expr {$xc - 0.085}] [expr {$ya - 0.02}] [expr {$xc + 0.085}] [expr {$yb + 0.02}]
+            rect $cont [expr {$xc - 0.085}] [expr {$ya + 0.06}] [expr {$xc + 0.085}] [expr {$yb - 0.06}]
+            rect mcon [expr {$xc - 0.085}] [expr {$ya + 0.06}] [expr {$xc + 0.085}] [expr {$yb - 0.06}]
+            rect m1 [expr {$xc - 0.115}] $ya [expr {$xc + 0.115}] $yb
             lappend strips($tag) [list $net $xc $y $yt]
             set x [expr {$x + 0.29}]
         } else {
             set gx2 [expr {$x + $l}]
-            r poly $x [expr {$y - 0.13}] $gx2 [expr {$yt + 0.13}]
-            r $fet $x $y $gx2 $yt
-            r poly $x $p1 $gx2 $p2
-            r li $x $c1 $gx2 $c2
-            r pc [expr {$x + 0.08}] $c1 [expr {$gx2 - 0.08}] $c2
+            rect poly $x [expr {$y - 0.13}] $gx2 [expr {$yt + 0.13}]
+            rect $fet $x $y $gx2 $yt
+            rect poly $x $p1 $gx2 $p2
+            rect li $x $c1 $gx2 $c2
+            rect pc [expr {$x + 0.08}] $c1 [expr {$gx2 - 0.08}] $c2
             if {$net eq "~"} {
                 # Tie the dummy gate and its outer strip through local interconnect
                 set k [expr {$i == 1 ? 0 : $n - 1}]
                 set tie [lindex $items $k]
                 set xs [expr {$k == 0 ? $x0 + 0.145 : $gx2 + 0.145}]
                 if {$side eq "b"} {
-                    r li [expr {$xs - 0.085}] $c1 [expr {$xs + 0.085}] [expr {$y + 0.1}]
+                    rect li [expr {$xs - 0.085}] $c1 [expr {$xs + 0.085}] [expr {$y + 0.1}]
                 } else {
-                    r li [expr {$xs - 0.085}] [expr {$yt - 0.1}] [expr {$xs + 0.085}] $c2
+                    rect li [expr {$xs - 0.085}] [expr {$yt - 0.1}] [expr {$xs + 0.085}] $c2
                 }
-                r li [expr {$xs - 0.085}] $c1 [expr {$xs + 0.085}] $c2
-                r li [expr {min($xs, $x)}] $c1 [expr {max($xs, $gx2)}] $c2
+                rect li [expr {$xs - 0.085}] $c1 [expr {$xs + 0.085}] $c2
+                rect li [expr {min($xs, $x)}] $c1 [expr {max($xs, $gx2)}] $c2
                 lappend gates($tag) [list "~$tie" $x $gx2 $pc_y]
             } else {
                 lappend gates($tag) [list $net $x $gx2 $pc_y]
@@ -151,11 +120,11 @@ proc tapstrip {tag net x y w type} {
     global strips
     set cont [expr {$type eq "nsd" ? "nsc" : "psc"}]
     set xc [expr {$x + 0.205}]
-    r $type $x $y [expr {$x + 0.41}] [expr {$y + $w}]
-    r li [expr {$xc - 0.085}] [expr {$y + 0.04}] [expr {$xc + 0.085}] [expr {$y + $w - 0.04}]
-    r $cont [expr {$xc - 0.085}] [expr {$y + 0.12}] [expr {$xc + 0.085}] [expr {$y + $w - 0.12}]
-    r mcon [expr {$xc - 0.085}] [expr {$y + 0.12}] [expr {$xc + 0.085}] [expr {$y + $w - 0.12}]
-    r m1 [expr {$xc - 0.115}] $y [expr {$xc + 0.115}] [expr {$y + $w}]
+    rect $type $x $y [expr {$x + 0.41}] [expr {$y + $w}]
+    rect li [expr {$xc - 0.085}] [expr {$y + 0.04}] [expr {$xc + 0.085}] [expr {$y + $w - 0.04}]
+    rect $cont [expr {$xc - 0.085}] [expr {$y + 0.12}] [expr {$xc + 0.085}] [expr {$y + $w - 0.12}]
+    rect mcon [expr {$xc - 0.085}] [expr {$y + 0.12}] [expr {$xc + 0.085}] [expr {$y + $w - 0.12}]
+    rect m1 [expr {$xc - 0.115}] $y [expr {$xc + 0.115}] [expr {$y + $w}]
     lappend strips($tag) [list $net $xc $y [expr {$y + $w}]]
 }
 
@@ -167,9 +136,9 @@ proc strap {tag net ybus {wbus 0.32} {contacts 1}} {
         lassign $s n xc yb yt
         if {$n ne $net} continue
         if {$ybus > $yt} {
-            r m1 [expr {$xc - 0.115}] [expr {$yt - 0.1}] [expr {$xc + 0.115}] $ybus
+            rect m1 [expr {$xc - 0.115}] [expr {$yt - 0.1}] [expr {$xc + 0.115}] $ybus
         } else {
-            r m1 [expr {$xc - 0.115}] $ybus [expr {$xc + 0.115}] [expr {$yb + 0.1}]
+            rect m1 [expr {$xc - 0.115}] $ybus [expr {$xc + 0.115}] [expr {$yb + 0.1}]
         }
         if {$contacts} { via1 $xc $ybus }
         lappend xs $xc
@@ -189,8 +158,8 @@ proc gatebus {tag net ybus {wbus 0.32}} {
         lassign $g n gx1 gx2 py
         if {$n ne $net} continue
         set gc [expr {($gx1 + $gx2) / 2.0}]
-        r mcon [expr {$gc - 0.085}] [expr {$py - 0.085}] [expr {$gc + 0.085}] [expr {$py + 0.085}]
-        r m1 [expr {$gc - 0.16}] [expr {min($py - 0.115, $ybus)}] [expr {$gc + 0.16}] [expr {max($py + 0.115, $ybus)}]
+        rect mcon [expr {$gc - 0.085}] [expr {$py - 0.085}] [expr {$gc + 0.085}] [expr {$py + 0.085}]
+        rect m1 [expr {$gc - 0.16}] [expr {min($py - 0.115, $ybus)}] [expr {$gc + 0.16}] [expr {max($py + 0.115, $ybus)}]
         via1 $gc $ybus
         lappend xs $gc
     }
@@ -220,19 +189,19 @@ proc gateli {tag net} {
 proc ring {type x1 y1 x2 y2} {
     set cont [expr {$type eq "nsd" ? "nsc" : "psc"}]
     set t 0.41
-    r $type $x1 $y1 $x2 [expr {$y1 + $t}]
-    r $type $x1 [expr {$y2 - $t}] $x2 $y2
-    r $type $x1 $y1 [expr {$x1 + $t}] $y2
-    r $type [expr {$x2 - $t}] $y1 $x2 $y2
+    rect $type $x1 $y1 $x2 [expr {$y1 + $t}]
+    rect $type $x1 [expr {$y2 - $t}] $x2 $y2
+    rect $type $x1 $y1 [expr {$x1 + $t}] $y2
+    rect $type [expr {$x2 - $t}] $y1 $x2 $y2
     set a 0.12; set b 0.29; set e 0.04
-    r li [expr {$x1 + $e}] [expr {$y1 + $a}] [expr {$x2 - $e}] [expr {$y1 + $b}]
-    r li [expr {$x1 + $e}] [expr {$y2 - $b}] [expr {$x2 - $e}] [expr {$y2 - $a}]
-    r li [expr {$x1 + $a}] [expr {$y1 + $e}] [expr {$x1 + $b}] [expr {$y2 - $e}]
-    r li [expr {$x2 - $b}] [expr {$y1 + $e}] [expr {$x2 - $a}] [expr {$y2 - $e}]
-    r $cont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $b}]
-    r $cont [expr {$x1 + $a}] [expr {$y2 - $b}] [expr {$x2 - $a}] [expr {$y2 - $a}]
-    r $cont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x1 + $b}] [expr {$y2 - $a}]
-    r $cont [expr {$x2 - $b}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+    rect li [expr {$x1 + $e}] [expr {$y1 + $a}] [expr {$x2 - $e}] [expr {$y1 + $b}]
+    rect li [expr {$x1 + $e}] [expr {$y2 - $b}] [expr {$x2 - $e}] [expr {$y2 - $a}]
+    rect li [expr {$x1 + $a}] [expr {$y1 + $e}] [expr {$x1 + $b}] [expr {$y2 - $e}]
+    rect li [expr {$x2 - $b}] [expr {$y1 + $e}] [expr {$x2 - $a}] [expr {$y2 - $e}]
+    rect $cont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $b}]
+    rect $cont [expr {$x1 + $a}] [expr {$y2 - $b}] [expr {$x2 - $a}] [expr {$y2 - $a}]
+    rect $cont [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x1 + $b}] [expr {$y2 - $a}]
+    rect $cont [expr {$x2 - $b}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y2 - $a}]
 }
 
 # Draw a row of poly resistor segments joined in series by metal2 links at
@@ -252,14 +221,14 @@ proc resrow {tag x y w pitch pos body level} {
         set lb [dict get $body $name]
         set yb [expr {round(($ymid - $lb / 2.0) * 200.0) / 200.0}]
         set ye [expr {$yb + $lb}]
-        r xhrpoly $xs $yb [expr {$xs + $w}] $ye
+        rect xhrpoly $xs $yb [expr {$xs + $w}] $ye
         foreach {h1 h2} [list [expr {$yb - $hh}] $yb $ye [expr {$ye + $hh}]] {
-            r xpc $xs $h1 [expr {$xs + $w}] $h2
-            r m1 $xs $h1 [expr {$xs + $w}] $h2
-            r mcon [expr {$xs + 0.08}] [expr {$h1 + 0.085}] [expr {$xs + $w - 0.08}] [expr {$h2 - 0.085}]
+            rect xpc $xs $h1 [expr {$xs + $w}] $h2
+            rect m1 $xs $h1 [expr {$xs + $w}] $h2
+            rect mcon [expr {$xs + 0.08}] [expr {$h1 + 0.085}] [expr {$xs + $w - 0.08}] [expr {$h2 - 0.085}]
         }
         if {$name eq "D"} {
-            r m1 $xs [expr {$yb - $hh}] [expr {$xs + $w}] [expr {$ye + $hh}]
+            rect m1 $xs [expr {$yb - $hh}] [expr {$xs + $w}] [expr {$ye + $hh}]
             lappend rterm($tag,D) [list $xc [expr {$yb - $hh / 2.0}]]
         } else {
             dict lappend heads $name [list $xc [expr {$yb - $hh}] [expr {$ye + $hh}]]
@@ -306,16 +275,16 @@ proc segbody {name} {
 proc mimarray {x y n unit} {
     set gap 1.0
     set span [expr {$n * $unit + ($n - 1) * $gap}]
-    r m3 [expr {$x - 3.0}] [expr {$y - 0.2}] [expr {$x + $span + 0.2}] [expr {$y + $span + 0.2}]
+    rect m3 [expr {$x - 3.0}] [expr {$y - 0.2}] [expr {$x + $span + 0.2}] [expr {$y + $span + 0.2}]
     for {set i 0} {$i < $n} {incr i} {
         for {set j 0} {$j < $n} {incr j} {
             set ux [expr {$x + $i * ($unit + $gap)}]
             set uy [expr {$y + $j * ($unit + $gap)}]
-            r mimcap $ux $uy [expr {$ux + $unit}] [expr {$uy + $unit}]
-            r mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $unit - 0.2}] [expr {$uy + $unit - 0.2}]
+            rect mimcap $ux $uy [expr {$ux + $unit}] [expr {$uy + $unit}]
+            rect mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $unit - 0.2}] [expr {$uy + $unit - 0.2}]
         }
     }
-    r m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $span - 0.1}] [expr {$y + $span - 0.1}]
+    rect m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $span - 0.1}] [expr {$y + $span - 0.1}]
     return $span
 }
 
@@ -419,7 +388,7 @@ foreach {row yy dx} [list lo $y3 0.0 hi $y4 $shift] {
             set xw1 $xi; set xw2 [expr {$xt + 0.41}]
         }
         tapstrip $row $s $xt $yy $FW(MREF) nsd
-        r nwell [expr {$xw1 - 0.18}] [expr {$yy - 0.18}] [expr {$xw2 + 0.18}] [expr {$yy + $FW(MREF) + 0.18}]
+        rect nwell [expr {$xw1 - 0.18}] [expr {$yy - 0.18}] [expr {$xw2 + 0.18}] [expr {$yy + $FW(MREF) + 0.18}]
         set slotx($row,$dev) $sc
     }
 }
@@ -595,7 +564,7 @@ set aring_x2 [expr {$amp_x2 + 1.5}]
 set aring_y1 [expr {$ya - 2.3}]
 set aring_y2 [expr {$ybt + 2.3}]
 ring nsd $aring_x1 $aring_y1 $aring_x2 $aring_y2
-r nwell [expr {$aring_x1 - 0.18}] [expr {$aring_y1 - 0.18}] [expr {$aring_x2 + 0.18}] [expr {$aring_y2 + 0.18}]
+rect nwell [expr {$aring_x1 - 0.18}] [expr {$aring_y1 - 0.18}] [expr {$aring_x2 + 0.18}] [expr {$aring_y2 + 0.18}]
 
 # Strap the amplifier rows
 set bus(G1) [gatebus in G1 [expr {$ya - 0.95}]]
@@ -661,7 +630,7 @@ set x [island bias [expr {$xt + 0.68}] $by $FW(MAMPREF) $L(MAMPREF) pfetlvt {VDD
 set x [island bias [expr {$x + 1.0}] $by $FW(MTAIL) $L(MTAIL) pfetlvt {VDD PA TAIL} b]
 set x [island bias [expr {$x + 1.0}] $by $FW(MSERVO) $L(MSERVO) pfetlvt {DS1 IN TAIL VRF VC} b]
 tapstrip bias VDD [expr {$x + 0.27}] $by $FW(MSERVO) nsd
-r nwell [expr {$bx - 0.18}] [expr {$by - 0.18}] [expr {$x + 0.86}] [expr {$by + $FW(MAMPREF) + 0.18}]
+rect nwell [expr {$bx - 0.18}] [expr {$by - 0.18}] [expr {$x + 0.86}] [expr {$by + $FW(MAMPREF) + 0.18}]
 set byt [expr {$by + $FW(MAMPREF)}]
 set bus(PAg) [gatebus bias PA [expr {$by - 0.95}]]
 set bus(IB_AMP) [gatebus bias IB_AMP [expr {$by - 1.55}]]
@@ -738,9 +707,9 @@ for {set i 0} {$i < $nT / $perT} {incr i} {
 tapstrip trimtap VSS $x $ty $FW(MTRIM) psd
 vbar li [expr {$x + 0.205}] 5.0 [expr {$ty + 0.1}] 0.17
 set tx2 [expr {$x + 0.41}]
-r psd [expr {$tx}] 4.8 $tx2 5.21
-r psc [expr {$tx + 0.12}] 4.92 [expr {$tx2 - 0.12}] 5.09
-r li [expr {$tx + 0.04}] 4.92 [expr {$tx2 - 0.04}] 5.09
+rect psd [expr {$tx}] 4.8 $tx2 5.21
+rect psc [expr {$tx + 0.12}] 4.92 [expr {$tx2 - 0.12}] 5.09
+rect li [expr {$tx + 0.04}] 4.92 [expr {$tx2 - 0.04}] 5.09
 foreach x [list [expr {$tx + 3.0}] [expr {$tx2 - 3.0}]] {
     mcon $x 5.005
     vbar m1 $x $vss_y 5.1 0.29
@@ -879,7 +848,7 @@ vbar m4 $x 144.0 147.5 0.3
 
 # Connect the amplifier input bias (G1, PA)
 set x [tap_term rbias a 145.2]
-r m3 [expr {$x - 0.3}] 144.9 [expr {$x + 0.3}] 145.5
+rect m3 [expr {$x - 0.3}] 144.9 [expr {$x + 0.3}] 145.5
 via3 $x 145.2
 vbar m4 $x 138.3 145.2 0.3
 set x [tap_term rbias b 144.0]
@@ -893,7 +862,7 @@ vbar m4 $x 145.2 147.5 0.3
 hbar m3 [expr {$x_vrf - 0.15}] $x 145.2 0.3
 vbar m3 $x_vrf [expr {$by - 2.75}] 145.2 0.3
 set x [tap_term rvref b 144.4]
-r m3 [expr {$x - 0.5}] 143.9 [expr {$x + 0.5}] 144.9
+rect m3 [expr {$x - 0.5}] 143.9 [expr {$x + 0.5}] 144.9
 set pin(VREF_IN) [list m3 $x 144.4]
 
 # Connect the servo output VC to its capacitor
@@ -926,7 +895,7 @@ set pin(OUT) [list m2 $xc [expr {$y2t + 0.55}]]
 set index 1
 foreach name {VDD VSS IN OUT VREF_IN IB_FOL IB_AMP} {
     lassign $pin($name) layer x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
     label $name c $layer
     port make $index
     incr index

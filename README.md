@@ -7,7 +7,7 @@ divtail is one analog readout channel for microstrip gas chambers, on SKY130 at 
 
  detector          follower            shaper                 gain ×5, τg        buffer 1 mA/V
  Q/τt·e^(−t/τt) ─► IN ─► regulated ─► N4 (current in,  ─► INP          OUTP ─► INP   IOUTP ─► 1 kΩ ∥ 5 pF
- ∥ 5 pF             CG, τin 3 ns    voltage out): C4,     INN ◄─VCOMP  OUTN ─► INN   IOUTN ─► 1 kΩ ∥ 5 pF
+ ∥ 5 pF             CG, τin 2 ns    voltage out): C4,     INN ◄─VCOMP  OUTN ─► INN   IOUTN ─► 1 kΩ ∥ 5 pF
                                     gm3, Rtc∥C3, gm4        ▲               │
                                     VTCD disables the zero  └── integrator ◄┘  (senses OUTP−OUTN)
 ```
@@ -71,7 +71,7 @@ The core's own configuration, `signoff/divtail_core.toml`, passes: both cells ar
 
 The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the spread of N4 over mismatch with VTCD at VSS (one sample 2 mV under the window at ff_cold and one 0.2 mV over it at ss_hot), and the four cells whose schematics are not yet redrawn. `doc/decisions.rst` gives the decisions behind these numbers.
 
-At tt, bench `loops` fits τin = 2.2 ns, τs = 36.1 ns, Q = 0.52, τtc = 211 ns, g3 = 3.66 µS and gm4·Rtc = 2.36, with 75.9 fF in all at N4.
+At tt, bench `loops` fits τin = 2.2 ns, τs = 36.1 ns, Q = 0.52, τtc = 211 ns, g3 = 3.66 µS and gm4·Rtc = 2.36, with 75.8 fF in all at N4 (core extracted, same run).
 
 ## Using it
 
