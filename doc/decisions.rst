@@ -78,7 +78,7 @@ peak and has decayed further by the time it is read, so the tail bench gives
 1.58 % at tt with the fault in place. The same low sensitivity is what holds
 the untrimmed residue at 0.98 to 4.77 % over the corners.
 
-Moving R3 so that it no longer loads X would make the fault visible but would
-put the whole residue at the mercy of Rtc's spread, and the network was kept
-as it is. The fault entry stays in ``signoff/divtail.toml`` as a listed miss
+A gm3 that does not load X would put the zero at Rtc·C3 and tie the residue
+directly to Rtc's value and its spread. That network was not built or
+simulated here, and the present one was kept. The fault entry stays in ``signoff/divtail.toml`` as a listed miss
 in ``signoff/pending``.

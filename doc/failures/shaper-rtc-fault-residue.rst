@@ -13,7 +13,7 @@ Cause
 R3 loads X, so the zero sits at C3·(R3∥Rtc), not at Rtc·C3. Halving Rtc moves
 R3∥Rtc only from 207 kOhm to 162 kOhm, and the gm4 loop and the complex pole
 pair move with it, so the slow part of the response 200 ns after the peak
-stays small. The plan's figure of 18 to 22 % held for the network of the MICA
+stays small. The plan's estimate of 18 to 22 % was made for the network of the MICA
 paper, in which no resistor loads X.
 
 Status

@@ -97,7 +97,7 @@ While you design, run one bench at one corner:
 | path | contents |
 |---|---|
 | `cells/` | the six leaf cells, xschem schematics |
-| `layout/` | the Magic scripts that draw the follower and the shaper |
+| `layout/` | the Magic scripts that draw the follower and the shaper, and their shared drawing primitives |
 | `spice/divtail_channel.spice` | the channel above the cells, with estimated wire loads |
 | `benches/` | the channel's ngspice benches, their fixture and the loop bench's script |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
