@@ -24,7 +24,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 420 -610 0 0 {name=RCAS L=14.88 model=res_
 C {sky130_fd_pr/nfet_01v8.sym} 840 -520 0 0 {name=MPVC W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -280 0 0 {name=MPV W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 860 -120 0 0 {name=RPV L=17.6 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -980 0 0 {name=MPV W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -980 0 0 {name=MPVD W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -980 0 0 {name=MVREF W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -120 0 0 {name=RVREF L=109.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -520 0 0 {name=MFOLCA W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
