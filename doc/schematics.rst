@@ -1,12 +1,11 @@
-Schematics of the drawn core
-============================
+Schematics
+==========
 
-The two cells of the drawn core, ``cells/divtail_follower.sch`` and
-``cells/divtail_shaper.sch``, are drawn as schematics that you can read at a
-review without the netlist. The signal runs from left to right, VDD is the rail
-at the top and VSS the rail at the bottom, and current sources and mirrors are
-stacked between the two rails. Every device keeps the reason for its size in a
-short text beside it.
+The six leaf cells in ``cells/`` are drawn as schematics that you can read at
+a review without the netlist. The signal runs from left to right, VDD is the
+rail at the top and VSS the rail at the bottom, and current sources and
+mirrors are stacked between the two rails. Every device keeps the reason for
+its size in a short text beside it.
 
 Follower
 --------
@@ -39,6 +38,113 @@ so the loop through R3 and gm4 is closed at N4. The tail switch MNSW and the
 tail source MNT4 sit below the pair. The bias (MPN, MPR, MPB from IB_SH, the
 NBIAS diode and the VR reference) are on the right.
 
+Bias
+----
+
+IREF enters at the left edge and flows down through RCAS into the reference,
+two cascoded units (MREFCA over MREFA, MREFCB over MREFB) that end in RREFA
+and RREFB on the VSS rail. The lower end of RCAS is NG, which is wired to both
+reference drains. Two gate lines then run across the sheet between the
+cascodes and the mirror units: IREF just below the cascode gates, and NG just
+above the mirror gates. The drain wires between the cascodes and the
+mirror units cross these lines without a junction.
+
+Each output is a column of the same shape as the reference, with the cascode
+at the top, the mirror unit below it and the degeneration resistor on VSS. A
+pair of units is drawn as two columns side by side. The outputs follow from
+left to right as IB_FOL, IB_AMP, IB_SH, IB_GAIN, IB_INT and IB_BUF, and each
+drain rises to its pin at the right edge in a step below the one before, so no
+output wire crosses another.
+
+The PV column (MPVC, MPV, RPV) stands next to the reference. Its drain rises
+to the PMOS diode MPVD under the VDD rail, and MVREF copies that current into
+VREF_IN, which runs along the top to the right edge. RVREF hangs from VREF_IN
+down to the resistor row at the bottom of the sheet.
+
+Only VSS is joined by label, at the NMOS bodies and at the body of RCAS. NG,
+IREF, both rails and the resistor bodies are wires.
+
+Gain stage
+----------
+
+INP and INN enter at the left edge and run to the gates of MNIP and MNIN,
+which sit in two columns in the middle of the sheet. Each column reads, from
+VSS up, the tail source (MNTP, MNTN), the input device, the cascode (MNCP,
+MNCN) and the load resistor (RLN, RLP) to VDD. RDEG joins SP and SN between
+the columns. The INP column drives OUTN and the INN column drives OUTP, so INN
+crosses the INP column once and OUTN crosses the INN column once. Both outputs
+leave at the right edge, OUTP above OUTN.
+
+The bias is on the left. The diode MPB takes IB_GAIN at the top left and is
+mirrored into MPS and MPN. MPS feeds RCS and the diode MNCM, which give VC and
+VCM, and MPN feeds the diode MNB, which gives NBIAS. VC runs right to the
+cascode gates and NBIAS runs along the bottom to the tail gates, so both cross
+the INP column. INP and INN cross the MPS and MPN columns.
+
+Right of the pair, the load capacitors CLN and CLP hang from the outputs to
+VSS, and RCMN and RCMP form CM below the outputs. The common-mode amplifier is
+on the right. MNC1 compares CM with VCM at MNC2 over RC1, RC2 and the tail
+MNCT, and the diode MPC with RPC at the top right returns the result on PC to
+MPIN and MPIP. Each of these hangs from VDD through its resistor (RPIN, RPIP)
+to the left of its load resistor. On their way to the pins, OUTP and OUTN
+cross the drain line of MNC1 and the PC line, and the drops from OUTP to CLP
+and RCMP cross OUTN.
+
+Nets joined by label: PC, VCM, NBIAS (at MNCT only), and VDD or VSS at device
+bodies.
+
+Integrator
+----------
+
+INP enters at the left edge and runs to the gate of M1. The INN pin is at the
+left edge too, but it is joined by label to the gate of M2, because a wire to
+M2 would have to cross the degeneration chain or the tail. M1 and M2 stand at
+the foot of two columns that read VDD, twelve mirror units (MA11 to MA112 and
+MA21 to MA212), X1 or X2, the cascode (MK1, MK2) and the input device. The
+drain of M2 is VCOMP, which passes the four integrating capacitors (C1 to C4)
+and leaves at the right edge.
+
+The two degeneration chains run along the bottom of the sheet between the
+sources. R11 to R110 lead from S1 to TAIL and R21 to R210 lead from S2 to
+TAIL, and the tail source MT hangs below TAIL. The mirror gates of the two
+columns face each other and are joined by G1 below the stacks. Between the
+columns, the follower MS hangs from VDD with D1 at its gate and G1 at its
+source, MSB sinks its current from G1, and CD1 sits on D1. The bodies of the
+chain resistors and of M1 and M2, the source of MSB and the lower plate of CD1
+share one VSS line just above the chain, which goes down to the rail between
+R12 and R13.
+
+The bias is at the left. MB takes IB_INT, MF copies about a tenth of it into
+the NB diode MNB, and the cascode gate stack (MPC1 to MPC10) with its sink MTC
+sets VCP, which is wired to the gate of MK1. The bodies in each stack are
+wired to VDD by a line beside the stack.
+
+NB (at MT and MSB), VCP (at MK2) and INN are joined by label, as are VDD at the
+body of MK1 and VSS at the body of MS. Four wires cross without a junction:
+INP crosses the NB and VCP lines at the left, D1 crosses G1 on its way up to
+MS, and the VSS line crosses the chain between R12 and R13.
+
+Buffer
+------
+
+INP and INN enter at the left edge and drive the followers MFP and MFN. Each
+follower has its p-well on its source and its sink (MSP, MSN) below it. Their
+sources GP and GN run right to the gates of the PMOS pair MP1 and MN1, so GP
+crosses the MFN column and GN crosses the MP1 column. The tail MT hangs from
+VDD above the pair and feeds TAIL, from which RP1 with RP2 and RN1 with RN2
+drop to SP and SN. Below each pair device is its cascode (MCP, MCN), and every
+body in the pair and the followers is drawn tied to its own source. IOUTP
+leaves the drain of MCN and IOUTN leaves the drain of MCP on a lower line, so
+the two outputs reach the right edge without crossing.
+
+The bias is on the left. The diode MB takes IB_BUF and is mirrored into MR,
+MRC and, through the IB_BUF label, MT. MR feeds the diode MNB, which gives NB,
+and NB runs along the bottom to the follower sinks. MRC feeds RCG, which gives
+CG, and CG runs right to the cascode gates. INP and INN cross the MR and MRC
+columns, and the NB and CG lines cross the follower columns.
+
+Nets joined by label: IB_BUF (at the gate of MT), and VSS at resistor bodies.
+
 Drawing conventions
 -------------------
 
@@ -56,6 +162,14 @@ bias and control lines that cross the sheet:
      - PGF, IB_AMP, NG, VREF_IN, and VDD or VSS at device bodies
    * - divtail_shaper
      - VR, VTCD, IB_SH, and VDD or VSS at device bodies
+   * - divtail_bias
+     - VSS at device bodies
+   * - divtail_gain
+     - PC, VCM, NBIAS, and VDD or VSS at device bodies
+   * - divtail_integrator
+     - NB, VCP, INN, and VDD or VSS at device bodies
+   * - divtail_buffer
+     - IB_BUF, and VSS at resistor bodies
 
 Every internal net carries its name on a small wire label, so the netlist
 keeps the same net names (SREFA, DNREF, GATE, X, VR and so on). A body
@@ -75,7 +189,7 @@ whitespace and sorts the lines:
 
    make netlist
    mkdir -p build/before
-   cp build/cells/divtail_follower.spice build/cells/divtail_shaper.spice build/before/
+   cp build/cells/*.spice build/before/
    # edit the schematics, then
    make netlist
    diff <(tclsh scripts/sorted_netlist.tcl build/before/divtail_follower.spice) \
@@ -87,7 +201,8 @@ When the circuit changes after a redraw, bring the drawing up to date and
 compare its netlist in the same way with the netlist written from the
 schematic that holds the changed circuit, in place of ``build/before``.
 
-The present drawings were compared with the netlists written from the grid
-schematics of the same circuit. Both commands printed nothing, so the sorted
-netlists are identical. The ``.subckt`` lines and their port order are part
-of the compared text.
+Each of the six drawings was compared in this way with the netlist written
+from the grid schematic of the same circuit, and every comparison printed
+nothing, so the sorted netlists are identical. The ``.subckt`` lines and their
+port order are part of the compared text. The bias cell's PMOS diode was then
+renamed from MPV to MPVD, because its NMOS unit carries the name MPV too.

@@ -41,7 +41,7 @@ The zero sits at C3·(R3 ∥ Rtc), not at Rtc·C3. Bench `loops` prints τtc, τ
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and row n4_level takes 30 at each corner. ENC figures are estimates from `.noise`. The worst corner is named.
+The figures below come from one run of `make test` on a clean clone (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4 rows with samples take 30 at each corner. ENC figures are estimates from `.noise`. The worst corner is named.
 
 | row | limit | worst | at | range | status |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures below come from one run of `make test` on a clean clone (`signoff ru
 
 The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is at most 4.79 % (ss_cold). The follower is 243 × 218 µm and the shaper 66 × 61 µm.
 
-The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the spread of N4 over mismatch with VTCD at VSS (one sample 2 mV under the window at ff_cold and one 0.2 mV over it at ss_hot), and the four cells whose schematics are not yet redrawn. `doc/decisions.rst` gives the decisions behind these numbers.
+The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the spread of N4 over mismatch with VTCD at VSS (one sample 2 mV under the window at ff_cold and one 0.2 mV over it at ss_hot), and the datasheet. `doc/decisions.rst` gives the decisions behind these numbers.
 
 At tt, bench `loops` fits τin = 2.2 ns, τs = 36.1 ns, Q = 0.52, τtc = 211 ns, g3 = 3.66 µS and gm4·Rtc = 2.36, with 75.8 fF in all at N4 (core extracted, same run).
 
