@@ -53,23 +53,23 @@ The figures below come from one run of `make test` on a clean clone (`signoff ru
 | tail residue, 200 ns after peak | at most 15 % | 4.77 % | ss_cold | 0.98 to 4.77 | met |
 | tail undershoot | under 10 % | 5.86 % | ss_hot | 0.09 to 5.86 | met |
 | linearity, ±50,000 e | at most 2 % | 1.11 % | ss_hot | 0.53 to 1.11 | met |
-| output offset, 30 samples | at most 10 mV | 3.97 mV | tt | 0.05 to 3.97 | met |
+| output offset, 30 samples | at most 10 mV | 3.91 mV | tt | 0.08 to 3.91 | met |
 | supply current | at most 2.0 mA | 1.745 mA | tt | | met |
 | follower loop phase margin | at least 60° | 69.2° | ss_cold | 69.2 to 81.7 | met |
 | gm3/gm4 loop phase margin | at least 60° | 70.6° | ff_cold | 70.6 to 74.4 | met |
 | offset loop phase margin | at least 60° | 73.9° | ff_cold | 73.9 to 74.9 | met |
 | offset loop time constant | at least 50 µs | 60.8 µs | ff_cold | 60.8 to 99.4 | met |
 | start-up to within 5 mV | at most 2 ms | 1.04 ms | ss_cold | 0.73 to 1.04 | met |
-| N4 level, 30 samples at each corner | 0.90 to 1.00 V | 0.911 V | ff_cold | 0.911 to 0.988 | met |
+| N4 level, 30 samples at each corner | 0.90 to 1.00 V | 0.913 V | ff_cold | 0.913 to 0.985 | met |
 | N4 level with VTCD at VSS | 0.90 to 1.00 V | 0.921 V | ff_cold | 0.921 to 0.983 | met |
-| N4 level with VTCD at VSS, 30 samples at each corner | 0.90 to 1.00 V | 0.898 V | ff_cold | 0.898 to 1.0002 | missed, listed in `signoff/pending` |
+| N4 level with VTCD at VSS, 30 samples at each corner | 0.90 to 1.00 V | 0.896 V | ff_cold | 0.896 to 0.995 | missed, listed in `signoff/pending` |
 | gain with VTCD at VSS | at least 10 mV/fC | 17.7 mV/fC | ss_hot | 17.7 to 27.5 | met |
 | input bias | about 20 µA | 4.96 µA | ss_cold | 4.96 to 5.02 | out of reach, printed as unmet |
 | model against transistors | within 5 % | | | | model not built |
 
 The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is at most 4.79 % (ss_cold). The follower is 243 × 218 µm and the shaper 66 × 61 µm.
 
-The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the spread of N4 over mismatch with VTCD at VSS (one sample 2 mV under the window at ff_cold and one 0.2 mV over it at ss_hot), and the datasheet. `doc/decisions.rst` gives the decisions behind these numbers.
+The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the spread of N4 over mismatch with VTCD at VSS (0.896 V in one sample at ff_cold, 4 mV under the window), and the datasheet. `doc/decisions.rst` gives the decisions behind these numbers.
 
 At tt, bench `loops` fits τin = 2.2 ns, τs = 36.1 ns, Q = 0.52, τtc = 211 ns, g3 = 3.66 µS and gm4·Rtc = 2.36, with 75.8 fF in all at N4 (core extracted, same run).
 
