@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # divtail loop probes
 
+source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+
 # Read a SPICE netlist as logical lines, continuations joined
 proc read_lines {path} {
     set handle [open $path r]
@@ -80,45 +82,18 @@ set lines [break_loop $lines divtail_shaper {{drain gate source} {
     expr {[string toupper $gate] eq "N4"}
 }}]
 
+# Write the probed cells
 set handle [open [file join $dir cells_probed.spice] w]
 puts $handle [join $lines "\n"]
 close $handle
 
-# Write the deck: header, probed cells, then the bench body
-set handle [open [file join $root benches loops.sp] r]
-set body [split [read $handle] "\n"]
-close $handle
-set handle [open [file join $dir loops_run.sp] w]
-puts $handle [lindex $body 0]
-puts $handle ".include $env(SIGNOFF_HEADER)"
-puts $handle ".include [file join $dir cells_probed.spice]"
-foreach line [lrange $body 1 end] {
-    if {[regexp {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative"} {
-        set line ".include [file join $root $path]"
-    }
-    puts $handle $line
-}
-close $handle
+# Run the header, the probed cells and the bench body
+write_deck [file join $root benches loops.sp] [file join $dir loops_run.sp] \
+    [list $env(SIGNOFF_HEADER) [file join $dir cells_probed.spice]] $root
+set log [run_ngspice $dir loops_run.sp loops]
 
-# Run ngspice and pass on the figures alone
-puts "loops: running ngspice at corner $env(SIGNOFF_CORNER)"
-cd $dir
-set status [catch {exec ngspice -b loops_run.sp > loops_run.log 2>@1} message]
-set handle [open loops_run.log r]
-set log [read $handle]
-close $handle
-if {$status != 0 || [regexp -line {^(Error|.*[Ff]atal)} $log]} {
-    puts stderr "loops: ngspice failed, see [file join $dir loops_run.log]: $message"
-    exit 1
-}
-set found 0
-foreach line [split $log "\n"] {
-    if {[regexp {^(\w+_(deg|q|ns|us|ff|mhz|gm4rtc|ua))\s*=\s*(\S+)$} $line -> name unit value]} {
-        puts "$name = $value"
-        incr found
-    }
-}
-if {$found == 0} {
-    puts stderr "loops: ngspice printed no figure"
-    exit 1
+# Pass on the figures alone
+set figures [read_figures $log {^\w+_(deg|q|ns|us|ff|mhz|gm4rtc|ua)$} loops]
+dict for {name value} $figures {
+    puts "$name = $value"
 }

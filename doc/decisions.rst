@@ -68,17 +68,11 @@ Rtc fault against the tail residue
 ----------------------------------
 
 The planted fault that halves Rtc was expected to leave 18 to 22 % of the
-peak 200 ns after it. On this network it leaves 1.2 to 6.2 %, against the
+peak 200 ns after it. On this network it leaves 1.04 to 6.22 %, against the
 15 % limit, so row ``tail_residue`` does not catch it
-(doc/failures/shaper-rtc-fault-residue.rst). Because R3 loads X, the zero sits
-at C3·(R3 ∥ Rtc), and halving Rtc moves R3 ∥ Rtc only from 207 kΩ to
-162 kΩ, which puts τtc near 165 ns in place of 211 ns at tt. The part of
-the 200 ns tail that a 165 ns zero leaves uncancelled is small next to the
-peak and has decayed further by the time it is read, so the tail bench gives
-1.58 % at tt with the fault in place. The same low sensitivity is what holds
-the untrimmed residue at 0.98 to 4.77 % over the corners.
-
-A gm3 that does not load X would put the zero at Rtc·C3 and tie the residue
-directly to Rtc's value and its spread. That network was not built or
-simulated here, and the present one was kept. The fault entry stays in ``signoff/divtail.toml`` as a listed miss
-in ``signoff/pending``.
+(doc/failures/shaper-rtc-fault-residue.rst). Bench ``loops`` fits
+τtc = 215.6 ns at tt with the fault in place against 211.1 ns without it,
+because Rtc returns to the VR node, which is not an AC ground near the zero
+(doc/failures/shaper-zero-vr-node.rst). The fault's second entry, aimed at
+the model's own tail residue, misses for the same reason. Both entries stay
+in ``signoff/divtail.toml`` as listed misses in ``signoff/pending``.

@@ -3,18 +3,20 @@ Rtc fault and the tail residue
 
 The planted fault that halves Rtc, in the shaper's schematic and in its
 layout script alike, is not caught by row tail_residue. With the shaper
-extracted, the tail bench gives 1.58 % at tt, 1.47 % at ss_cold, 1.24 % at
-ss_hot and 6.21 % at ff_cold with the fault in place, against the 15 % limit
-(runs of ``signoff sim signoff/divtail.toml tail`` at each corner).
+extracted, the sign-off's fault run of ``make test`` at commit d7698f2 gives
+1.67 % at tt, 1.31 % at ss_cold, 1.04 % at ss_hot and 6.22 % at ff_cold with
+the fault in place, against the 15 % limit. The same run gives 0.98 %, 4.77 %,
+4.61 % and 4.77 % without it.
 
 Cause
 -----
 
-R3 loads X, so the zero sits at C3·(R3∥Rtc), not at Rtc·C3. Halving Rtc moves
-R3∥Rtc only from 207 kOhm to 162 kOhm, and the gm4 loop and the complex pole
-pair move with it, so the slow part of the response 200 ns after the peak
-stays small. The plan's estimate of 18 to 22 % was made for the network of the MICA
-paper, in which no resistor loads X.
+Halving Rtc hardly moves the zero. Bench ``loops`` fits τtc = 215.6 ns at tt
+with the fault against 211.1 ns without it, because the VR node at Rtc's far
+end is not an AC ground (doc/failures/shaper-zero-vr-node.rst). The plan's
+estimate of 18 to 22 % was made for the network of the MICA paper, in which
+the zero sits at Rtc·C3 and follows Rtc exactly. Even with VR held, the
+zero would only move from about 145 ns to about 113 ns, because R3 loads X.
 
 Status
 ------
