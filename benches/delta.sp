@@ -8,11 +8,14 @@ Idet 0 IN EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(IOUTP) v(IOUTN)
 tran 0.1n 700n 0 0.25n
 let vdiff = v(IOUTP) - v(IOUTN)
 meas tran base find vdiff at=290n
 let vout = vdiff - base
+wrdata delta.dat vout
 meas tran vpeak max vout from=300n to=700n
 let level = 0.999 * vpeak
 meas tran trise when vout=$&level rise=1 from=300n
