@@ -11,13 +11,13 @@ DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CROSSING_JOBS ?= 4
 
-.PHONY: all setup netlist layout signoff test crossings clean
+.PHONY: all setup netlist layout signoff test crossings plots clean
 
 all: netlist layout
 
-# Install what the tests need and check the tools
+# Install what the tests and plots need and check the tools
 setup:
-	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
 	@for tool in xschem ngspice magic netgen klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
@@ -58,6 +58,14 @@ test: setup netlist layout
 # Run each block bench at the crossings, outside CI
 crossings: netlist
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/crossings.tcl --jobs $(CROSSING_JOBS)
+
+PLOT_RUNS ?= $(BUILD)/signoff/divtail/spec
+
+# Draw the datasheet plots from the last sign-off run
+plots: layout
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py --gds-dir $(BUILD)/layout --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp --out $(BUILD)/plots $(DRAWN)
+	python3 scripts/plots.py $(addprefix --runs ,$(PLOT_RUNS)) --pictures $(BUILD)/plots --out doc/plots delta tail noise layout
 
 clean:
 	rm -rf $(BUILD)

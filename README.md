@@ -92,6 +92,8 @@ While you design, run one bench at one corner:
 
 `make crossings` runs each block's own bench at the crossings of the specification's ranges and writes `doc/crossings.rst`. It is not part of the tests.
 
+`make plots` draws the datasheet's plots into `doc/plots/` from the run folders that the last `make signoff` left under `build/signoff/divtail/spec`, and renders the drawn core from `build/layout/` with `$PYTHON_EXE`, which must have the klayout module. To plot `signoff sim` runs instead, set `PLOT_RUNS` to their `spec` folders (the first folder that holds a bench's corner is used). The pile-up plot comes from the model's table, `build/pileup/pileup.csv`, and is drawn with `python3 scripts/plots.py pileup`. Neither is part of the tests.
+
 ## Files
 
 | path | contents |
@@ -102,7 +104,7 @@ While you design, run one bench at one corner:
 | `benches/` | the channel's ngspice benches, their fixture and the loop bench's script |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `scripts/` | the crossing runs and the sorted-netlist comparison |
+| `scripts/` | the crossing runs, the sorted-netlist comparison and the datasheet's plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the estimator's pytest cases and the planted faults |
-| `doc/` | the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
+| `doc/` | the design review, the design decisions, the crossing table, the notes on design failures, the records of the 20 µA attempts and the datasheet's plots (`doc/plots/`) |
