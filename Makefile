@@ -10,8 +10,10 @@ DRAWN := divtail_follower divtail_shaper
 DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CROSSING_JOBS ?= 4
+DATASHEET_RUN ?= build/signoff
+DATASHEET_TEXT ?= make signoff in $(DATASHEET_RUN)
 
-.PHONY: all setup netlist layout signoff test crossings clean
+.PHONY: all setup netlist layout signoff test crossings datasheet clean
 
 all: netlist layout
 
@@ -58,6 +60,10 @@ test: setup netlist layout
 # Run each block bench at the crossings, outside CI
 crossings: netlist
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/crossings.tcl --jobs $(CROSSING_JOBS)
+
+# Tabulate a finished sign-off run for the datasheet
+datasheet:
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) '$(DATASHEET_TEXT)'
 
 clean:
 	rm -rf $(BUILD)

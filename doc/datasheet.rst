@@ -1,0 +1,353 @@
+divtail datasheet
+=================
+
+divtail is one analog readout channel for microstrip gas chambers, built on
+SKY130 at 1.8 V. It takes the detector's current, shapes each charge into a
+pulse that peaks in about 36 ns, and cancels the detector's 200 ns ion tail
+inside its own transfer function, so that at high rates a pulse does not
+ride on the tail of the one before it. The output is a differential current
+into two 1 kΩ ∥ 5 pF loads.
+
+The channel has five blocks and a bias cell. A regulated common-gate
+follower takes the detector current at a low input impedance. The shaper
+turns that current into a voltage at N4 with a complex pole pair (gm3, gm4,
+C3, C4) and a zero that cancels the ion tail. A cascoded NMOS pair with a
+gain of 5 makes the signal differential and adds the pole that sets the rise
+of the pulse. A class-A transconductance buffer of 1 mA/V drives the pins,
+and a slow Gm-C integrator holds the output offset near zero.
+
+::
+
+               IREF ──► bias ──► IB_* (one bias current per block), VREF_IN
+
+    detector          follower            shaper                 gain ×5, τg        buffer 1 mA/V
+    Q/τt·e^(−t/τt) ─► IN ─► regulated ─► N4 (current in,  ─► INP          OUTP ─► INP   IOUTP ─► 1 kΩ ∥ 5 pF
+    ∥ 5 pF             CG, τin 2 ns    voltage out): C4,     INN ◄─VCOMP  OUTN ─► INN   IOUTN ─► 1 kΩ ∥ 5 pF
+                                       gm3, Rtc∥C3, gm4        ▲               │
+                                       VTCD disables the zero  └── integrator ◄┘  (senses OUTP−OUTN)
+
+Unless a figure says otherwise, it comes from the sign-off run of
+``make test`` on a clean clone at commit d7698f2, called the clean-clone run
+below. In that run the drawn core (``divtail_follower`` and
+``divtail_shaper``) was simulated from its extracted layout with
+capacitance only, and the other four cells from their schematics with
+estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+   * - IN
+     - input
+     - detector current, DC held at VREF_IN (about 0.55 V)
+   * - IOUTP, IOUTN
+     - output
+     - differential output current into 1 kΩ ∥ 5 pF to VSS on each pin
+   * - IREF
+     - input
+     - 10 µA reference current pushed into the pin
+   * - VTCD
+     - static input
+     - VDD enables tail cancellation, VSS disables it
+
+Operating conditions
+--------------------
+
+The channel works from 1.71 to 1.89 V and from 0 to 70 °C. It needs a
+reference current of 10 µA pushed into IREF from the supply. The detector
+is modelled as a current Q/τt·e^(−t/τt) in parallel with 5 pF from IN to
+VSS, with τt of 200 ns for the ion tail and 2 ns for a delta charge. Each
+output pin drives 1 kΩ in parallel with 5 pF to VSS. Tie VTCD to VDD for
+normal operation. Tie it to VSS only to disable tail cancellation, for
+example to see the detector's uncancelled tail.
+
+Every row of the sign-off is judged at the four corners below. Resistors and
+capacitors follow the process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 °C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - 0 °C
+     - high
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 70 °C
+     - high
+   * - ff_cold
+     - ff
+     - 1.89 V
+     - 0 °C
+     - low
+
+Transfer function
+-----------------
+
+With tail cancellation on, the transimpedance from the detector current to
+the differential output voltage is
+
+::
+
+    H(s) = A·Rm·(1 + s·τtc) / ((1 + s·τin)·(1 + s·τs/Q + s²·τs²)·(1 + s·τg)·(1 + s·τL))
+
+where A is the gain stage's gain of 5, τin is the follower's input time
+constant, τg is the gain stage's pole and τL is the 5 ns of the load. The
+shaper is the network of the MICA paper (Enz, Krummenacher and Bellazzini,
+"MICA: a multichannel integrated charge amplifier for the read-out of
+multielectrode detectors", section 2.2) with one difference. Its gm3 is a
+poly resistor R3 = 1/g3 from N4 to X, so it loads X. C4 sits at N4, C3 and
+Rtc = 1/gtc run from X to the reference, and gm4 senses N4 and pulls its
+current out of X. The shaper's transimpedance from the follower's current to
+N4 is then
+
+::
+
+    Z(s) = (g3 + gtc + s·C3) / (g3·(gtc + gm4) + s·(C4·(g3 + gtc) + C3·g3) + s²·C3·C4)
+
+so that
+
+::
+
+    Rm   = (1 + Rtc/R3) / (g3·(1 + gm4·Rtc))
+    τtc  = C3·(R3 ∥ Rtc)
+    τs²  = C3·C4 / (g3·(gtc + gm4))
+    τs/Q = (C4·(g3 + gtc) + C3·g3) / (g3·(gtc + gm4))
+
+Note that the zero sits at C3·(R3 ∥ Rtc), not at Rtc·C3. With VTCD at VSS,
+gm4 is off and X is tied to the reference, so the shaper becomes
+R3/(1 + s·C4·R3).
+
+Bench ``loops`` fits the shaper and the follower on the whole channel at
+each corner. At tt the clean-clone run (core extracted) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value at tt
+   * - τin, follower input time constant
+     - 2.21 ns
+   * - τs
+     - 36.1 ns
+   * - Q
+     - 0.523
+   * - τtc
+     - 211 ns
+   * - g3 (1/R3)
+     - 3.66 µS
+   * - gm4·Rtc
+     - 2.36
+   * - C4, all capacitance at N4
+     - 75.8 fF
+
+The model bench will carry Rm, τin, τs, Q, τtc, τg and A at each corner.
+
+Model parameters by corner
+--------------------------
+
+The table of Rm, τin, τs, Q, τtc, τg and A at each corner comes from the run
+of the model bench, which is not built yet.
+
+Results by corner
+-----------------
+
+The table below is generated from the clean-clone run by ``make datasheet``.
+Every row except ``model_agreement`` and ``core_tail_residue`` comes from
+the channel benches of ``signoff/divtail.toml``, with the core extracted and
+the other four cells from their schematics. Row ``core_tail_residue`` comes
+from bench ``core`` of ``signoff/divtail_core.toml``, which also simulates
+the extracted core with the other cells from their schematics. Row
+``model_agreement`` compares the model with the transistors and is not
+measured, because the model is not built yet. No row in this run comes from
+the schematic of the follower or the shaper.
+
+The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4
+rows with samples take 30 at each corner. For those rows each corner shows
+its worst sample and that sample's number. ENC figures are estimates from
+``.noise``, and a stretch row gates nothing.
+
+.. include:: datasheet_results.rst
+
+.. image:: plots/delta.png
+
+Differential output for a delta charge at the four corners, bench ``delta``, core extracted.
+
+.. image:: plots/tail.png
+
+Response to the 200 ns ion tail at tt with cancellation on and off, bench ``tail``, core extracted.
+
+.. image:: plots/noise.png
+
+Output noise density at 5 pF and ENC against detector capacitance, bench ``noise``, core extracted, estimates from ``.noise``.
+
+The plots come from the sign-off run folders that ``make plots`` reads, so
+they can come from a later run than the table.
+
+Unmet figures
+-------------
+
+The sign-off prints the four figures below as unmet, and
+``signoff/pending`` lists each of them with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 17 15 50
+
+   * - Item
+     - Best figure
+     - Required
+     - Reason
+   * - Input bias (row ``input_bias``)
+     - 4.99 µA at tt, 4.96 to 5.02 µA over the corners
+     - about 20 µA (16 to 24 µA)
+     - The specification's 900 e limit binds. A degenerated source adds a
+       noise current of about 4kT·I/V, and at 20 µA the follower's sink and
+       source would each need more than 2 V of drop. Three attempts at
+       20 µA gave 1,525, 1,496 and 1,957 e rms at ss_hot on the schematic
+       (``doc/records/input-bias-20ua-1.txt`` to ``-3.txt``), so the row is
+       out of reach and printed as unmet.
+   * - N4 with VTCD at VSS over mismatch (row ``tcd_n4_level_samples``)
+     - 0.896 V at ff_cold, sample 13, and 0.896 to 0.995 V over all samples
+     - 0.90 to 1.00 V
+     - With VTCD at VSS only R3 holds N4, so the follower's net output
+       current moves it by up to 22 mV. The nominal corners stay inside the
+       window (row ``tcd_n4_level``, 0.921 to 0.983 V).
+   * - ENC aim
+     - 869 e rms at ss_hot
+     - 800 e rms aimed at, 900 e limit met
+     - The follower gives 786 e of it, mostly from its sink and source
+       resistors. The shaper adds 307 e, the gain stage 153 e and the bias
+       cell 123 e (the noise bench's shares at ss_hot).
+   * - Planted fault ``shaper_rtc_half``
+     - not caught, residue 1.04 to 6.22 % with Rtc halved in the
+       clean-clone run
+     - row ``tail_residue`` must fail
+     - Because R3 loads X, halving Rtc moves R3 ∥ Rtc only from 207 kΩ to
+       162 kΩ, so the zero moves from about 211 ns to about 165 ns and the
+       residue stays under the 15 % limit
+       (``doc/failures/shaper-rtc-fault-residue.rst``).
+
+The stretch row ``enc_stretch`` is also missed, at 869 e rms against 600 e,
+and is not expected at 1.8 V. The model, its row ``model_agreement`` and
+the pile-up records are not built.
+
+Power
+-----
+
+The idle channel draws 1.745 mA at tt in the clean-clone run (row
+``supply_current``), which is 3.14 mW at 1.8 V. The specification sets the
+limit of 2.0 mA at the typical corner alone, so no other corner is measured.
+
+The split by block below comes from each block's own bench at tt with its
+schematic (``make crossings``, ``doc/crossings.rst``). Each block's current
+includes the bias current that it takes from the bias cell, and the bias
+cell's figure leaves those currents out. The sum matches the channel's
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply current at tt
+   * - Follower
+     - 936 µA
+   * - Buffer
+     - 572 µA
+   * - Gain stage
+     - 200 µA
+   * - Bias cell, with IREF
+     - 20 µA
+   * - Shaper
+     - 17 µA
+   * - Integrator
+     - 0.7 µA
+
+Most of the follower's current is the 900 µA of its regulating amplifier,
+which keeps the input fast and its noise low.
+
+Drawn core
+----------
+
+The follower and the shaper are drawn by the Magic scripts in ``layout/``.
+The follower is 243 × 218 µm and the shaper 66 × 61 µm. In the clean-clone
+run of ``signoff/divtail_core.toml`` both cells are DRC clean in Magic and
+KLayout and match their schematics in LVS (38 devices and 7 ports for the
+follower, 26 devices and 5 ports for the shaper). Extraction is capacitance
+only and gives 3,946 fF of wiring in the follower and 335 fF in the shaper.
+With the core extracted, the tail residue at N4 is 1.08 to 4.79 % over the
+corners (row ``core_tail_residue``, worst at ss_cold).
+
+.. image:: plots/layout.png
+
+The drawn follower and shaper, rendered with KLayout from the GDS that ``make layout`` writes.
+
+Running the benches
+-------------------
+
+You need the tools of the project's machine (ngspice, xschem, Magic, Netgen,
+KLayout, the sky130A PDK under ``$PDK_ROOT``) and ``signoff``. To build the
+netlists and the core's layout, and to run one bench at one corner while you
+design, use:
+
+.. code-block:: sh
+
+   make netlist layout
+   signoff sim signoff/divtail.toml delta --corner tt
+
+The channel's benches are ``function``, ``delta``, ``noise``, ``tail``,
+``linearity``, ``offset``, ``supply``, ``loops``, ``startup`` and ``tcd``.
+The core's own bench is ``core`` in ``signoff/divtail_core.toml``. To run
+the whole sign-off of the core and the channel over every corner and every
+mismatch sample, or the tests followed by the same sign-off, use:
+
+.. code-block:: sh
+
+   make signoff
+   make test
+
+Each run leaves its figures in ``build/signoff/NAME/spec/values.csv``. To
+regenerate the results table from a run, name the run's folder and say
+which run it was:
+
+.. code-block:: sh
+
+   make datasheet DATASHEET_RUN=build/signoff DATASHEET_TEXT='make signoff at commit HASH'
+
+where HASH is the commit that was run. The script stops with an error at
+any line of ``values.csv`` that it cannot read.
+
+Running the model
+-----------------
+
+The real-number SystemVerilog model takes Rm, τin, τs, Q, τtc, τg and A from
+the transistor benches of the same corner and runs in Icarus. It will be run
+by the sign-off as the command bench ``model`` of ``signoff/divtail.toml``,
+so that ``signoff sim signoff/divtail.toml model --corner tt`` runs it at one
+corner, and it carries the pile-up records at rate. The model is not built
+yet, and row ``model_agreement`` stays in ``signoff/pending`` until it is.
+
+.. image:: plots/pileup.png
+
+Peak error and baseline shift against rate with cancellation on and off, pile-up records of the model.

@@ -102,7 +102,7 @@ While you design, run one bench at one corner:
 | `benches/` | the channel's ngspice benches, their fixture and the loop bench's script |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `scripts/` | the crossing runs and the sorted-netlist comparison |
+| `scripts/` | the crossing runs, the datasheet's results table and the sorted-netlist comparison |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the estimator's pytest cases and the planted faults |
-| `doc/` | the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
+| `doc/` | the datasheet, the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
