@@ -10,8 +10,10 @@ DRAWN := divtail_follower divtail_shaper
 DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CROSSING_JOBS ?= 4
+DATASHEET_RUN ?= build/signoff
+DATASHEET_TEXT ?= make signoff in $(DATASHEET_RUN)
 
-.PHONY: all setup netlist layout signoff test crossings plots clean
+.PHONY: all setup netlist layout signoff test crossings plots datasheet clean
 
 all: netlist layout
 
@@ -66,6 +68,10 @@ plots: layout
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py --gds-dir $(BUILD)/layout --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp --out $(BUILD)/plots $(DRAWN)
 	python3 scripts/plots.py $(addprefix --runs ,$(PLOT_RUNS)) --pictures $(BUILD)/plots --out doc/plots delta tail noise layout
+
+# Tabulate a finished sign-off run for the datasheet
+datasheet:
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) '$(DATASHEET_TEXT)'
 
 clean:
 	rm -rf $(BUILD)

@@ -104,7 +104,7 @@ While you design, run one bench at one corner:
 | `benches/` | the channel's ngspice benches, their fixture and the loop bench's script |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `scripts/` | the crossing runs, the sorted-netlist comparison and the datasheet's plots |
+| `scripts/` | the crossing runs, the sorted-netlist comparison, the datasheet's results table and its plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the estimator's pytest cases and the planted faults |
-| `doc/` | the design review, the design decisions, the crossing table, the notes on design failures, the records of the 20 µA attempts and the datasheet's plots (`doc/plots/`) |
+| `doc/` | the datasheet and its plots (`doc/plots/`), the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
