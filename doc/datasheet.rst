@@ -135,7 +135,12 @@ so that
     τs²  = C3·C4 / (g3·(gtc + gm4))
     τs/Q = (C4·(g3 + gtc) + C3·g3) / (g3·(gtc + gm4))
 
-Note that the zero sits at C3·(R3 ∥ Rtc), not at Rtc·C3. With VTCD at VSS,
+These equations hold with VR, Rtc's far end and the reference of the gm4
+pair, as an AC ground. In the built shaper VR is held by CVR (about 2 pF)
+and a diode-connected bias, which is not an AC ground near the zero, so the
+fitted τtc is 211 ns at tt where C3·(R3 ∥ Rtc) gives about 145 ns, and it
+hardly follows Rtc (doc/failures/shaper-zero-vr-node.rst). The tail rows are
+met with it, and the model takes τtc as fitted. With VTCD at VSS,
 gm4 is off and X is tied to the reference, so the shaper becomes
 R3/(1 + s·C4·R3).
 
