@@ -10,15 +10,16 @@ DRAWN := divtail_follower divtail_shaper
 DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CROSSING_JOBS ?= 4
+PILEUP_PARAMS ?= build/pileup/sim/spec/model/tt/model_params.txt
 
-.PHONY: all setup netlist layout signoff test crossings clean
+.PHONY: all setup netlist layout signoff test model-check crossings pileup clean
 
 all: netlist layout
 
 # Install what the tests need and check the tools
 setup:
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
-	@for tool in xschem ngspice magic netgen klayout signoff; do \
+	@for tool in xschem ngspice magic netgen klayout iverilog vvp tclsh signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "error: no $(PDK) under $(PDK_ROOT)"; exit 1; }
@@ -51,13 +52,21 @@ signoff: setup netlist layout
 	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
+# Run the model's self-check and reset test in Icarus
+model-check:
+	tclsh tests/model/run.tcl
+
 test: setup netlist layout
+	@$(MAKE) --no-print-directory model-check
 	python3 -m pytest tests
 	@$(MAKE) --no-print-directory signoff
 
 # Run each block bench at the crossings, outside CI
 crossings: netlist
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/crossings.tcl --jobs $(CROSSING_JOBS)
+
+# Record pile-up at rate on the model, outside CI
+pileup: ; tclsh scripts/pileup.tcl $(PILEUP_PARAMS)
 
 clean:
 	rm -rf $(BUILD)

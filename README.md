@@ -81,7 +81,7 @@ On a fresh machine, this command sets up and runs the main job, the sign-off of 
 
     make signoff
 
-and this one sets up and runs the tests (the ENC estimator's pytest cases, then the same sign-off):
+and this one sets up and runs the tests (the model's Icarus checks, the ENC estimator's pytest cases, then the same sign-off):
 
     make test
 
@@ -92,6 +92,26 @@ While you design, run one bench at one corner:
 
 `make crossings` runs each block's own bench at the crossings of the specification's ranges and writes `doc/crossings.rst`. It is not part of the tests.
 
+## Real-number model
+
+`model/divtail_channel.sv` is the channel's transfer function H(s) as a SystemVerilog real-number model for Icarus (`iverilog -g2012`). Each section (the follower pole, the shaper, the gain pole and the load pole) is a difference equation from the bilinear transform, stepped every `DT_S` seconds (50 ps by default). The transform treats real and complex shaper poles alike. With VTCD low the shaper is the single pole A·Rm_off/(1 + s·τoff).
+
+| port | direction | function |
+|---|---|---|
+| `rst_n` | input | asynchronous reset, active low. The output and every state are zero while it is not high |
+| `vtcd` | input | 1 enables tail cancellation. An unknown level makes the output NaN until the next reset |
+| `iin_a` | input, real | detector current in A, positive into IN |
+| `vout_v` | output, real | differential output in V |
+
+The parameters are real and in SI units: `A`, `RM_OHM`, `TAU_IN_S`, `TAU_S_S`, `Q`, `TAU_TC_S`, `TAU_G_S`, `TAU_L_S`, `RM_OFF_OHM`, `TAU_OFF_S` and `DT_S`. The pulse bench `benches/model_tb.sv` takes them too, with the pulse's `CHARGE_E`, `TAU_T_S`, `T_RISE_S`, `T_START_S`, `T_STOP_S` and `VTCD`, and prints `peak_v`, `peaking_ns`, `residue_pct` and `undershoot_pct`. A negative `CHARGE_E` is measured in its own direction, so its `peak_v` is negative. The bench exits with `$fatal` when the output never moves or a figure can't be measured before `T_STOP_S`:
+
+    mkdir -p build
+    iverilog -g2012 -o build/model_tb.vvp -P model_tb.RM_OHM=78.8e3 -P model_tb.TAU_T_S=200e-9 \
+        model/divtail_channel.sv benches/model_tb.sv
+    vvp -n build/model_tb.vvp
+
+`make model-check` compares the model's step response with its closed form for real shaper poles, complex ones and cancellation off, and runs its reset test. `make pileup` runs the model on Poisson pulse trains from 10 kHz to 10 MHz and writes `doc/pileup.rst`. It reads the model's parameters from `PILEUP_PARAMS` and is not part of the tests.
+
 ## Files
 
 | path | contents |
@@ -99,10 +119,11 @@ While you design, run one bench at one corner:
 | `cells/` | the six leaf cells, xschem schematics |
 | `layout/` | the Magic scripts that draw the follower and the shaper, and their shared drawing primitives |
 | `spice/divtail_channel.spice` | the channel above the cells, with estimated wire loads |
-| `benches/` | the channel's ngspice benches, their fixture and the loop bench's script |
+| `benches/` | the channel's ngspice benches, their fixture and the loop bench's script, and the model's pulse and pile-up benches |
+| `model/` | the real-number model |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `scripts/` | the crossing runs and the sorted-netlist comparison |
+| `scripts/` | the crossing runs, the sorted-netlist comparison and the pile-up runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | the estimator's pytest cases and the planted faults |
-| `doc/` | the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
+| `tests/` | the estimator's pytest cases, the model's Icarus checks and the planted faults |
+| `doc/` | the design review, the design decisions, the crossing table, the pile-up records, the notes on design failures and the records of the 20 µA attempts |
