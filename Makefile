@@ -12,15 +12,16 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CROSSING_JOBS ?= 4
 DATASHEET_RUN ?= build/signoff
 DATASHEET_TEXT ?= make signoff in $(DATASHEET_RUN)
+PILEUP_PARAMS ?= build/pileup/sim/spec/model/tt/model_params.txt
 
-.PHONY: all setup netlist layout signoff test crossings plots datasheet clean
+.PHONY: all setup netlist layout signoff test model-check crossings pileup plots datasheet clean
 
 all: netlist layout
 
 # Install what the tests and plots need and check the tools
 setup:
 	python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
-	@for tool in xschem ngspice magic netgen klayout signoff; do \
+	@for tool in xschem ngspice magic netgen klayout iverilog vvp tclsh signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "error: no $(PDK) under $(PDK_ROOT)"; exit 1; }
@@ -53,7 +54,12 @@ signoff: setup netlist layout
 	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
+# Run the model's self-check and reset test in Icarus
+model-check:
+	tclsh tests/model/run.tcl
+
 test: setup netlist layout
+	@$(MAKE) --no-print-directory model-check
 	python3 -m pytest tests
 	@$(MAKE) --no-print-directory signoff
 
@@ -72,6 +78,9 @@ plots: layout
 # Tabulate a finished sign-off run for the datasheet
 datasheet:
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) '$(DATASHEET_TEXT)'
+
+# Record pile-up at rate on the model, outside CI
+pileup: ; tclsh scripts/pileup.tcl $(PILEUP_PARAMS)
 
 clean:
 	rm -rf $(BUILD)
