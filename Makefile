@@ -80,7 +80,10 @@ datasheet:
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) '$(DATASHEET_TEXT)'
 
 # Record pile-up at rate on the model, outside CI
-pileup: ; tclsh scripts/pileup.tcl $(PILEUP_PARAMS)
+pileup: netlist layout
+	signoff sim signoff/divtail.toml model --corner tt --out $(BUILD)/pileup/sim
+	tclsh scripts/pileup.tcl $(PILEUP_PARAMS)
+	python3 scripts/plots.py pileup --csv $(BUILD)/pileup/pileup.csv --out doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -34,6 +34,7 @@ set parameters [dict create \
     TAU_OFF_S  [expr {1e-9 * [dict get $fitted model_tau_off_ns]}]]
 set handle [open [file join $dir model_params.txt] w]
 puts $handle "corner = $corner"
+puts $handle "source = fitted by bench model on the channel, the drawn core extracted and the other cells from their schematics"
 dict for {name value} $parameters {
     puts $handle "[string tolower $name] = $value"
 }

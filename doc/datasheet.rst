@@ -167,26 +167,43 @@ each corner. At tt the clean-clone run (core extracted) gives:
    * - C4, all capacitance at N4
      - 75.8 fF
 
-The model bench will carry Rm, τin, τs, Q, τtc, τg and A at each corner.
+Bench ``model`` fits Rm, τin, τs, Q, τtc, τg and A at each corner for the
+model (below).
 
 Model parameters by corner
 --------------------------
 
-The table of Rm, τin, τs, Q, τtc, τg and A at each corner comes from the run
-of the model bench, which is not built yet.
+Bench ``model`` fits the parameters of H(s) on the channel at each corner,
+with the core extracted, and runs the model with them. The follower's gain
+and τin come from N4's response to the detector current over its response
+to a current injected at N4, which is the follower's current gain into its
+real load. The shaper's Rm, τtc, τs and Q come from the admittance at N4,
+Y4 = jωC4 + ga + gb/(1 + jωτtc), whose dynamic term gives τtc and whose
+value at 1 kHz gives Rm. A and τg come from the differential output over
+N4, with the load's own τL = 1 kΩ · 5 pF taken out. Each single pole keeps
+its block's phase at 2 MHz, so it carries the block's delay. Rm_off and
+τoff are the same admittance with VTCD at VSS. Rm in the table is the
+follower's gain times the shaper's DC transimpedance.
+
+.. include:: datasheet_model.rst
+
+The spread of τtc over the corners follows the VR node
+(doc/failures/shaper-zero-vr-node.rst). The tail rows are met at every
+corner with it.
 
 Results by corner
 -----------------
 
 The table below is generated from the clean-clone run by ``make datasheet``.
-Every row except ``model_agreement`` and ``core_tail_residue`` comes from
-the channel benches of ``signoff/divtail.toml``, with the core extracted and
-the other four cells from their schematics. Row ``core_tail_residue`` comes
-from bench ``core`` of ``signoff/divtail_core.toml``, which also simulates
-the extracted core with the other cells from their schematics. Row
-``model_agreement`` compares the model with the transistors and is not
-measured, because the model is not built yet. No row in this run comes from
-the schematic of the follower or the shaper.
+Every row except ``model_agreement``, ``model_tail_residue`` and
+``core_tail_residue`` comes from the channel benches of
+``signoff/divtail.toml``, with the core extracted and the other four cells
+from their schematics. Row ``core_tail_residue`` comes from bench ``core``
+of ``signoff/divtail_core.toml``, which also simulates the extracted core
+with the other cells from their schematics. Rows ``model_agreement`` and
+``model_tail_residue`` come from the model, with its parameters fitted on
+the same netlists at the same corner. No row in this run comes from the
+schematic of the follower or the shaper.
 
 The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4
 rows with samples take 30 at each corner. For those rows each corner shows
@@ -245,18 +262,19 @@ The sign-off prints the four figures below as unmet, and
      - The follower gives 786 e of it, mostly from its sink and source
        resistors. The shaper adds 307 e, the gain stage 153 e and the bias
        cell 123 e (the noise bench's shares at ss_hot).
-   * - Planted fault ``shaper_rtc_half``
+   * - Planted fault ``shaper_rtc_half`` and its model entry
+       ``shaper_rtc_half_model``
      - not caught, residue 1.04 to 6.22 % with Rtc halved in the
        clean-clone run
-     - row ``tail_residue`` must fail
-     - Because R3 loads X, halving Rtc moves R3 ∥ Rtc only from 207 kΩ to
-       162 kΩ, so the zero moves from about 211 ns to about 165 ns and the
-       residue stays under the 15 % limit
-       (``doc/failures/shaper-rtc-fault-residue.rst``).
+     - rows ``tail_residue`` and ``model_tail_residue`` must fail
+     - Halving Rtc hardly moves the zero (215.6 ns against 211.1 ns at tt),
+       because Rtc returns to the VR node, which is not an AC ground near
+       the zero, so the residue stays under the 15 % limit
+       (``doc/failures/shaper-rtc-fault-residue.rst``). Both entries stay
+       as listed misses.
 
 The stretch row ``enc_stretch`` is also missed, at 869 e rms against 600 e,
-and is not expected at 1.8 V. The model, its row ``model_agreement`` and
-the pile-up records are not built.
+and is not expected at 1.8 V.
 
 Power
 -----
@@ -346,12 +364,28 @@ any line of ``values.csv`` that it cannot read.
 Running the model
 -----------------
 
-The real-number SystemVerilog model takes Rm, τin, τs, Q, τtc, τg and A from
-the transistor benches of the same corner and runs in Icarus. It will be run
-by the sign-off as the command bench ``model`` of ``signoff/divtail.toml``,
-so that ``signoff sim signoff/divtail.toml model --corner tt`` runs it at one
-corner, and it carries the pile-up records at rate. The model is not built
-yet, and row ``model_agreement`` stays in ``signoff/pending`` until it is.
+``model/divtail_channel.sv`` is H(s) as a real-number SystemVerilog model
+for Icarus. Each section is the bilinear transform of its factor, stepped
+every 50 ps, and VTCD low selects the single-pole shaper
+Rm_off/(1 + s·τoff). The README gives its ports and parameters. The
+sign-off runs it as bench ``model``, which fits the parameters on the
+transistors at the corner, runs the model's delta and tail responses and
+the transistors' delta response, and prints ``peak_error_pct``. To run it
+at one corner, use:
+
+.. code-block:: sh
+
+   signoff sim signoff/divtail.toml model --corner tt
+
+The run leaves the fitted parameters in ``model_params.txt`` in its folder.
+The model's peak comes 3.6 to 4.5 ns before the transistors' at every
+corner, although its amplitude agrees within 2 %. The gain stage and buffer
+show a second pole near 2.5 ns, and the shaper's impedance departs from its
+second-order form by up to 9 % between 3 and 10 MHz (the model bench's
+AC runs at tt, written out once), and H(s) has no
+place for either. ``make model-check`` runs the model's own Icarus tests,
+and ``make pileup`` records pile-up at rate on the model
+(``doc/pileup.rst``).
 
 .. image:: plots/pileup.png
 

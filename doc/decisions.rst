@@ -76,3 +76,27 @@ because Rtc returns to the VR node, which is not an AC ground near the zero
 (doc/failures/shaper-zero-vr-node.rst). The fault's second entry, aimed at
 the model's own tail residue, misses for the same reason. Both entries stay
 in ``signoff/divtail.toml`` as listed misses in ``signoff/pending``.
+
+Model parameter fits
+--------------------
+
+Bench ``model`` takes each parameter of H(s) from its own block inside the
+channel, so every block sees its real load. The follower's current gain is
+N4's response to the detector current over its response to a current
+injected at N4. The shaper's impedance is N4's response to that injected
+current, and A with τg is the differential output over N4. The shaper's Rm,
+τtc, τs and Q come from the admittance form Y4 = jωC4 + ga + gb/(1 + jωτtc)
+that bench ``loops`` also uses, which finds the zero from the peak of the
+dynamic term near 750 kHz. Each single pole (τin, τg) keeps its block's phase
+at 2 MHz, so it keeps the block's delay, and the load's own τL = 5 ns is taken
+out of the output exactly.
+
+A least-squares fit of the shaper's impedance over 10 kHz to 30 MHz was also
+tried at tt, once outside the sign-off. It matches the impedance better
+(within 6 % against 9 %), but it puts the zero at 191 ns and leaves the
+model's delta peak 3 to 5 % under the transistors', against 0.7 % for the
+admittance fit. The admittance fit was kept, because it keeps Rm and the
+zero as the network sets them and gives 0.30 to 1.60 % over the corners. Its
+peak comes 3.6 to 4.5 ns early at every corner, because the gain stage's
+second pole near 2.5 ns and the shaper's own departure from second order have
+no place in H(s).

@@ -41,7 +41,7 @@ These equations hold with VR, Rtc's far end and the gm4 pair's reference, as an 
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4 rows with samples take 30 at each corner. ENC figures are estimates from `.noise`. The worst corner is named.
+The figures below come from one run of `make test` on a clean clone (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot and ff_cold). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4 rows with samples take 30 at each corner. ENC figures are estimates from `.noise`. The two model rows come from the real-number model, with its parameters fitted by bench `model` on the same netlists at the same corner. The worst corner is named. `doc/datasheet.rst` gives every row at each corner.
 
 | row | limit | worst | at | range | status |
 |---|---|---|---|---|---|
@@ -65,11 +65,12 @@ The figures below come from one run of `make test` on a clean clone (`signoff ru
 | N4 level with VTCD at VSS, 30 samples at each corner | 0.90 to 1.00 V | 0.896 V | ff_cold | 0.896 to 0.995 | missed, listed in `signoff/pending` |
 | gain with VTCD at VSS | at least 10 mV/fC | 17.7 mV/fC | ss_hot | 17.7 to 27.5 | met |
 | input bias | about 20 µA | 4.96 µA | ss_cold | 4.96 to 5.02 | out of reach, printed as unmet |
-| model against transistors | within 5 % | | | | model not built |
+| model against transistors, delta peak | at most 5 % | 1.60 % | ff_cold | 0.30 to 1.60 | met, model |
+| model's tail residue, 200 ns after peak | at most 15 % | 4.81 % | ff_cold | 0.66 to 4.81 | met, model |
 
 The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is at most 4.79 % (ss_cold). The follower is 243 × 218 µm and the shaper 66 × 61 µm.
 
-The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the real-number model, a planted Rtc fault that the tail residue does not catch on this network, the spread of N4 over mismatch with VTCD at VSS (0.896 V in one sample at ff_cold, 4 mV under the window), and the datasheet. `doc/decisions.rst` gives the decisions behind these numbers.
+The follower runs at 5 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records. The noise bench prints each block's share of the ENC, summed over every device. At ss_hot the follower gives 786 e, the shaper 307 e, the gain stage 153 e and the bias cell 123 e. The 800 e aimed at for ss_hot is not reached. The other open points are in `signoff/pending`: the planted Rtc fault, which neither the tail residue nor the model's tail residue catches because halving Rtc hardly moves the zero (`doc/failures/shaper-rtc-fault-residue.rst`), and the spread of N4 over mismatch with VTCD at VSS (0.896 V in one sample at ff_cold, 4 mV under the window). `doc/decisions.rst` gives the decisions behind these numbers.
 
 At tt, bench `loops` fits τin = 2.2 ns, τs = 36.1 ns, Q = 0.52, τtc = 211 ns, g3 = 3.66 µS and gm4·Rtc = 2.36, with 75.8 fF in all at N4 (core extracted, same run).
 
@@ -92,7 +93,7 @@ While you design, run one bench at one corner:
 
 `make crossings` runs each block's own bench at the crossings of the specification's ranges and writes `doc/crossings.rst`. It is not part of the tests.
 
-`make plots` draws the datasheet's plots into `doc/plots/` from the run folders that the last `make signoff` left under `build/signoff/divtail/spec`, and renders the drawn core from `build/layout/` with `$PYTHON_EXE`, which must have the klayout module. To plot `signoff sim` runs instead, set `PLOT_RUNS` to their `spec` folders (the first folder that holds a bench's corner is used). The pile-up plot comes from the model's table, `build/pileup/pileup.csv`, and is drawn with `python3 scripts/plots.py pileup`. Neither is part of the tests.
+`make plots` draws the datasheet's plots into `doc/plots/` from the run folders that the last `make signoff` left under `build/signoff/divtail/spec`, and renders the drawn core from `build/layout/` with `$PYTHON_EXE`, which must have the klayout module. To plot `signoff sim` runs instead, set `PLOT_RUNS` to their `spec` folders (the first folder that holds a bench's corner is used). `make datasheet` writes the datasheet's two generated tables from a finished sign-off run (`DATASHEET_RUN`, named by `DATASHEET_TEXT`). None of these is part of the tests.
 
 ## Real-number model
 
@@ -112,7 +113,9 @@ The parameters are real and in SI units: `A`, `RM_OHM`, `TAU_IN_S`, `TAU_S_S`, `
         model/divtail_channel.sv benches/model_tb.sv
     vvp -n build/model_tb.vvp
 
-`make model-check` compares the model's step response with its closed form for real shaper poles, complex ones and cancellation off, and runs its reset test. `make pileup` runs the model on Poisson pulse trains from 10 kHz to 10 MHz and writes `doc/pileup.rst`. It reads the model's parameters from `PILEUP_PARAMS` and is not part of the tests.
+Bench `model` of the sign-off fits the parameters on the transistors at each corner (core extracted), writes them to `model_params.txt` in its run folder, and runs the model's delta and tail responses beside the transistors' delta response. Its `peak_error_pct` is row model_agreement. The model's amplitude agrees within 1.6 %, but its peak comes 3.6 to 4.5 ns before the transistors', because the gain stage's second pole and the shaper's departure from its second-order form have no place in H(s) (`doc/datasheet.rst`).
+
+`make model-check` compares the model's step response with its closed form for real shaper poles, complex ones and cancellation off, and runs its reset test. `make pileup` runs bench `model` at tt for the parameters, runs the model on Poisson pulse trains from 10 kHz to 10 MHz, and writes `doc/pileup.rst` and its plot. It is not part of the tests.
 
 ## Files
 
