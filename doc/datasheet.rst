@@ -27,7 +27,7 @@ and a slow Gm-C integrator holds the output offset near zero.
                                        VTCD disables the zero  └── integrator ◄┘  (senses OUTP−OUTN)
 
 Unless a figure says otherwise, it comes from the sign-off run of
-``make test`` on a clean clone at commit d7698f2, called the clean-clone run
+``make test`` on a clean clone at commit f26b8e9, called the clean-clone run
 below. In that run the drawn core (``divtail_follower`` and
 ``divtail_shaper``) was simulated from its extracted layout with
 capacitance only, and the other four cells from their schematics with
@@ -187,7 +187,8 @@ follower's gain times the shaper's DC transimpedance.
 
 .. include:: datasheet_model.rst
 
-The spread of τtc over the corners follows the VR node
+τtc spans 160 to 271 ns over the corners. Because VR is not an AC ground,
+the zero depends on the VR node's bias as well as on C3, R3 and Rtc
 (doc/failures/shaper-zero-vr-node.rst). The tail rows are met at every
 corner with it.
 
@@ -264,8 +265,8 @@ The sign-off prints the four figures below as unmet, and
        cell 123 e (the noise bench's shares at ss_hot).
    * - Planted fault ``shaper_rtc_half`` and its model entry
        ``shaper_rtc_half_model``
-     - not caught, residue 1.04 to 6.22 % with Rtc halved in the
-       clean-clone run
+     - not caught, with Rtc halved in the clean-clone run the residue is
+       1.04 to 6.22 % on the transistors and 2.55 to 6.87 % on the model
      - rows ``tail_residue`` and ``model_tail_residue`` must fail
      - Halving Rtc hardly moves the zero (215.6 ns against 211.1 ns at tt),
        because Rtc returns to the VR node, which is not an AC ground near
@@ -389,4 +390,4 @@ and ``make pileup`` records pile-up at rate on the model
 
 .. image:: plots/pileup.png
 
-Peak error and baseline shift against rate with cancellation on and off, pile-up records of the model.
+Peak error and baseline shift against rate with cancellation on and off, from the model with the parameters that bench ``model`` fits at tt (``doc/pileup.rst``).
