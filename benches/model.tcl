@@ -49,7 +49,7 @@ proc run_model {root dir parameters stimulus tag} {
     puts "model: running the model's $tag response in Icarus"
     set here [pwd]
     cd $dir
-    if {[catch {exec iverilog -g2012 -o $tag.vvp {*}$options \
+    if {[catch {exec iverilog -g2012 -I [file join $root benches] -o $tag.vvp {*}$options \
                     [file join $root model divtail_channel.sv] \
                     [file join $root benches model_tb.sv] > $tag.compile.log 2>@1} message]} {
         puts stderr "model: iverilog failed, see [file join $dir $tag.compile.log]: $message"

@@ -4,17 +4,7 @@
 
 module pileup_tb;
 
-    parameter real A          = 5.0;
-    parameter real RM_OHM     = 78.8e3;
-    parameter real TAU_IN_S   = 2.2e-9;
-    parameter real TAU_S_S    = 36.1e-9;
-    parameter real Q          = 0.52;
-    parameter real TAU_TC_S   = 211e-9;
-    parameter real TAU_G_S    = 19.9e-9;
-    parameter real TAU_L_S    = 5e-9;
-    parameter real RM_OFF_OHM = 270e3;
-    parameter real TAU_OFF_S  = 20e-9;
-    parameter real DT_S       = 2e-9;
+    `include "model_dut.svh"
 
     parameter real CHARGE_E    = 25000.0;
     parameter real TAU_T_S     = 200e-9;
@@ -38,18 +28,6 @@ module pileup_tb;
     localparam real RISE_DECAY = $exp(-DT_S / T_RISE_S);
     localparam real DC_V = RATE_HZ * CHARGE_C * A * (VTCD != 0 ? RM_OHM : RM_OFF_OHM);
 
-    logic rst_n;
-    logic vtcd;
-    real iin_a;
-    real vout_v;
-
-    divtail_channel #(
-        .A(A), .RM_OHM(RM_OHM), .TAU_IN_S(TAU_IN_S), .TAU_S_S(TAU_S_S), .Q(Q),
-        .TAU_TC_S(TAU_TC_S), .TAU_G_S(TAU_G_S), .TAU_L_S(TAU_L_S),
-        .RM_OFF_OHM(RM_OFF_OHM), .TAU_OFF_S(TAU_OFF_S), .DT_S(DT_S)
-    ) dut (
-        .rst_n(rst_n), .vtcd(vtcd), .iin_a(iin_a), .vout_v(vout_v)
-    );
 
     real arrival[0:TOTAL-1];
     real baseline[0:TOTAL-1];

@@ -2,6 +2,7 @@
 # divtail block crossings
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts process_pool.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set combined [file join $pdk_root $pdk libs.tech combined]
@@ -311,7 +312,7 @@ proc read_log {log_path status measures_of} {
 
 # Start one run in its own folder
 proc start_run {run} {
-    global root runs running
+    global root runs running done
     lassign $run crossing bench
     set dir [dict get $runs $run dir]
     dict set runs $run start [clock milliseconds]
@@ -333,28 +334,15 @@ proc start_run {run} {
 
 # Close a run when ngspice exits, then start the next
 proc finish_run {run pipe log} {
-    global runs running done total
-    puts -nonewline $log [read $pipe]
-    if {![eof $pipe]} {
+    global runs done total
+    set status [pool_drain $pipe $log ngspice]
+    if {$status eq "running"} {
         return
-    }
-    close $log
-    fconfigure $pipe -blocking 1
-    set status ""
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "ngspice exited with status [lindex $code 2]"
-        } else {
-            set status "ngspice did not run: $message"
-        }
     }
     lassign $run crossing bench
     set dir [dict get $runs $run dir]
     set result [read_log [file join $dir run.log] $status [dict get $runs $run measures]]
     dict set runs $run result $result
-    incr running -1
-    incr done
     set seconds [expr {([clock milliseconds] - [dict get $runs $run start]) / 1000.0}]
     set failures [dict size [dict get $result failures]]
     set figures [dict size [dict get $result figures]]
@@ -363,20 +351,8 @@ proc finish_run {run pipe log} {
         set note ", run failed: [dict get $result run_failure]"
     }
     puts [format "crossings: %s/%s done in %.0f s, %d figures, %d failed%s (%d of %d)" \
-              $crossing $bench $seconds $figures $failures $note $done $total]
-    start_next
-}
-
-proc start_next {} {
-    global queue running jobs done total finished
-    while {$running < $jobs && [llength $queue] > 0} {
-        set run [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        start_run $run
-    }
-    if {$done == $total} {
-        set finished 1
-    }
+              $crossing $bench $seconds $figures $failures $note [expr {$done + 1}] $total]
+    pool_done
 }
 
 # Format one table cell
@@ -658,16 +634,9 @@ foreach bench [concat integrator [lsearch -all -inline -not -exact $benches inte
 }
 
 # Run ngspice
-set total [llength $queue]
-set running 0
-set done 0
-set finished [expr {$total == 0}]
 set start [clock seconds]
-puts "crossings: $total runs, $jobs at a time"
-start_next
-if {!$finished} {
-    vwait finished
-}
+puts "crossings: [llength $queue] runs, $jobs at a time"
+pool_run $queue
 puts "crossings: runs took [expr {[clock seconds] - $start}] s"
 
 # Keep every figure as CSV for later reading

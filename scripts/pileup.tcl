@@ -2,6 +2,7 @@
 # divtail pile-up records
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts process_pool.tcl]
 set out_dir [file join $root build pileup]
 set csv_path [file join $out_dir pileup.csv]
 set doc_path [file join $root doc pileup.rst]
@@ -101,7 +102,7 @@ proc compile_run {name top bench overrides} {
     global root model out_dir
     set dir [file join $out_dir runs $name]
     file mkdir $dir
-    set command [list iverilog -g2012 -s $top -o [file join $dir run.vvp]]
+    set command [list iverilog -g2012 -I [file join $root benches] -s $top -o [file join $dir run.vvp]]
     dict for {key value} $overrides {
         lappend command -P $top.$key=$value
     }
@@ -127,17 +128,10 @@ proc start_run {name} {
 }
 
 proc finish_run {name pipe log} {
-    global runs running done total
-    puts -nonewline $log [read $pipe]
-    if {![eof $pipe]} {
+    global runs done total
+    set status [pool_drain $pipe $log vvp]
+    if {$status eq "running"} {
         return
-    }
-    close $log
-    fconfigure $pipe -blocking 1
-    set status ""
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? "vvp exited with status [lindex $code 2]" : $message}]
     }
     set dir [dict get $runs $name dir]
     set figures [dict create]
@@ -158,35 +152,9 @@ proc finish_run {name pipe log} {
     dict set runs $name status $status
     set seconds [expr {([clock milliseconds] - [dict get $runs $name start]) / 1000.0}]
     dict set runs $name seconds $seconds
-    incr running -1
-    incr done
     puts [format "pileup: %s done in %.0f s%s (%d of %d)" $name $seconds \
-              [expr {$status eq "" ? "" : ", failed: $status"}] $done $total]
-    start_next
-}
-
-proc start_next {} {
-    global queue running jobs done total finished
-    while {$running < $jobs && [llength $queue] > 0} {
-        set name [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        start_run $name
-    }
-    if {$done == $total} {
-        set finished 1
-    }
-}
-
-# Run the named runs, at most $jobs at once
-proc run_all {names} {
-    global queue running done total finished
-    set queue $names
-    set running 0
-    set done 0
-    set total [llength $names]
-    set finished 0
-    start_next
-    vwait finished
+              [expr {$status eq "" ? "" : ", failed: $status"}] [expr {$done + 1}] $total]
+    pool_done
 }
 
 # Require every named figure of a run
@@ -231,7 +199,7 @@ foreach state $states {
     }
     dict set runs $name dir $dir
 }
-run_all [lmap state $states {string cat isolated_vtcd $state}]
+pool_run [lmap state $states {string cat isolated_vtcd $state}]
 if {[catch {
     foreach state $states {
         set isolated($state,peak) [figure isolated_vtcd$state peak_v]
@@ -260,7 +228,7 @@ foreach rate $rates {
         lappend names $name
     }
 }
-run_all $names
+pool_run $names
 
 # Collect one row per rate and VTCD state
 set columns {pulses peak_error_mean_pct peak_error_rms_pct baseline_mv baseline_pct dc_expected_mv dc_expected_pct simulated_ms}

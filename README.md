@@ -109,7 +109,7 @@ While you design, run one bench at one corner:
 The parameters are real and in SI units: `A`, `RM_OHM`, `TAU_IN_S`, `TAU_S_S`, `Q`, `TAU_TC_S`, `TAU_G_S`, `TAU_L_S`, `RM_OFF_OHM`, `TAU_OFF_S` and `DT_S`. The pulse bench `benches/model_tb.sv` takes them too, with the pulse's `CHARGE_E`, `TAU_T_S`, `T_RISE_S`, `T_START_S`, `T_STOP_S` and `VTCD`, and prints `peak_v`, `peaking_ns`, `residue_pct` and `undershoot_pct`. A negative `CHARGE_E` is measured in its own direction, so its `peak_v` is negative. The bench exits with `$fatal` when the output never moves or a figure can't be measured before `T_STOP_S`:
 
     mkdir -p build
-    iverilog -g2012 -o build/model_tb.vvp -P model_tb.RM_OHM=78.8e3 -P model_tb.TAU_T_S=200e-9 \
+    iverilog -g2012 -I benches -o build/model_tb.vvp -P model_tb.RM_OHM=78.8e3 -P model_tb.TAU_T_S=200e-9 \
         model/divtail_channel.sv benches/model_tb.sv
     vvp -n build/model_tb.vvp
 
