@@ -20,8 +20,8 @@ alter Iinj acmag=1
 ac dec 40 1k 1g
 
 * Follower: N4's response to IN over its response to itself is the
-* follower's current gain into its real load. Its one-pole equivalent takes
-* the low-frequency phase slope, so that the pole keeps the delay of both.
+* follower's current gain into its real load. Its one-pole equivalent keeps
+* the phase at 2 MHz, so that the pole keeps the block's delay.
 setplot ac2
 let hin = ac1.v(n4) / v(n4)
 let hmag = mag(hin)
@@ -32,8 +32,9 @@ let follower_gain = gain_in
 let tau_in = tan(-phase_in) / (2 * pi * 2meg)
 
 * Gain stage and buffer: output over N4, with their loads
-* The offset loop's lead is 1e-3 rad at 2 MHz, so the phase there is the
-* gain stage's and the load's. The load's own pole is taken out exactly.
+* The offset loop's lead is about 1e-3 rad at 2 MHz, so the phase there is
+* the gain stage's and the load's. The 1 kOhm and 5 pF pole of the board load
+* is taken out, and the rest of the output node stays in tau_g.
 let gout = (v(ioutp) - v(ioutn)) / v(n4)
 let gmag = mag(gout)
 let gph = cph(gout)

@@ -20,6 +20,31 @@ foreach name {model_a model_rm_kohm model_tau_in_ns model_tau_s_ns model_q model
     }
 }
 
+# Name the netlists behind the fit
+# Extraction adds bare capacitors to a drawn cell, whose schematic has only
+# the kit's MIM capacitors as subcircuits.
+set extracted {}
+set cell ""
+set handle [open $env(SIGNOFF_NETLIST) r]
+foreach line [split [read $handle] "\n"] {
+    if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+        set cell $name
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set cell ""
+    } elseif {$cell in {divtail_follower divtail_shaper} && [regexp -nocase {^c} $line]
+              && $cell ni $extracted} {
+        lappend extracted $cell
+    }
+}
+close $handle
+if {[llength $extracted] == 2} {
+    set source "the drawn core extracted and the other cells from their schematics"
+} elseif {[llength $extracted] == 0} {
+    set source "every cell from its schematic"
+} else {
+    set source "[join $extracted {, }] extracted and the other cells from their schematics"
+}
+
 # Write the model's parameters in SI units
 set parameters [dict create \
     A          [dict get $fitted model_a] \
@@ -34,7 +59,7 @@ set parameters [dict create \
     TAU_OFF_S  [expr {1e-9 * [dict get $fitted model_tau_off_ns]}]]
 set handle [open [file join $dir model_params.txt] w]
 puts $handle "corner = $corner"
-puts $handle "source = fitted by bench model on the channel, the drawn core extracted and the other cells from their schematics"
+puts $handle "source = fitted by bench model on the channel, $source"
 dict for {name value} $parameters {
     puts $handle "[string tolower $name] = $value"
 }

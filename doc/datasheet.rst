@@ -27,7 +27,7 @@ and a slow Gm-C integrator holds the output offset near zero.
                                        VTCD disables the zero  └── integrator ◄┘  (senses OUTP−OUTN)
 
 Unless a figure says otherwise, it comes from the sign-off run of
-``make test`` on a clean clone at commit f26b8e9, called the clean-clone run
+``make test`` on a clean clone at commit 988b769, called the clean-clone run
 below. In that run the drawn core (``divtail_follower`` and
 ``divtail_shaper``) was simulated from its extracted layout with
 capacitance only, and the other four cells from their schematics with
@@ -152,7 +152,7 @@ each corner. At tt the clean-clone run (core extracted) gives:
 
    * - Parameter
      - Value at tt
-   * - τin, follower input time constant
+   * - τin, follower input time constant, from the −3 dB frequency
      - 2.21 ns
    * - τs
      - 36.1 ns
@@ -168,7 +168,9 @@ each corner. At tt the clean-clone run (core extracted) gives:
      - 75.8 fF
 
 Bench ``model`` fits Rm, τin, τs, Q, τtc, τg and A at each corner for the
-model (below).
+model (below). Its τin (3.86 ns at tt) is longer than the 2.21 ns above,
+because ``loops`` takes τin from the follower's −3 dB frequency and the
+model keeps the follower's phase at 2 MHz, which holds its delay.
 
 Model parameters by corner
 --------------------------
@@ -382,9 +384,10 @@ The run leaves the fitted parameters in ``model_params.txt`` in its folder.
 The model's peak comes 3.6 to 4.5 ns before the transistors' at every
 corner, although its amplitude agrees within 2 %. The gain stage and buffer
 show a second pole near 2.5 ns, and the shaper's impedance departs from its
-second-order form by up to 9 % between 3 and 10 MHz (the model bench's
-AC runs at tt, written out once), and H(s) has no
-place for either. ``make model-check`` runs the model's own Icarus tests,
+second-order form by up to 9 % between 3 and 10 MHz, and H(s) has no place
+for either. Those two figures come from one run of the model bench's deck
+at tt whose AC responses were written out and fitted once with numpy
+outside the sign-off. That run and its fit are not committed. ``make model-check`` runs the model's own Icarus tests,
 and ``make pileup`` records pile-up at rate on the model
 (``doc/pileup.rst``).
 

@@ -88,11 +88,15 @@ current, and A with τg is the differential output over N4. The shaper's Rm,
 τtc, τs and Q come from the admittance form Y4 = jωC4 + ga + gb/(1 + jωτtc)
 that bench ``loops`` also uses, which finds the zero from the peak of the
 dynamic term near 750 kHz. Each single pole (τin, τg) keeps its block's phase
-at 2 MHz, so it keeps the block's delay, and the load's own τL = 5 ns is taken
-out of the output exactly.
+at 2 MHz, so it keeps the block's delay. The load's own 1 kΩ · 5 pF is taken
+out of the output, and the rest of the output node (its wiring and the
+buffer's own capacitance) is left in τg.
 
 A least-squares fit of the shaper's impedance over 10 kHz to 30 MHz was also
-tried at tt, once outside the sign-off. It matches the impedance better
+tried at tt, once outside the sign-off, with numpy on the AC responses of
+one run of the model bench's deck. That run and its fit are not committed,
+and they are also the source of the 2.5 ns pole and the 9 % figure below.
+The least-squares fit matches the impedance better
 (within 6 % against 9 %), but it puts the zero at 191 ns and leaves the
 model's delta peak 3 to 5 % under the transistors', against 0.7 % for the
 admittance fit. The admittance fit was kept, because it keeps Rm and the

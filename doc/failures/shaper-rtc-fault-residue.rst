@@ -4,7 +4,7 @@ Rtc fault and the tail residue
 The planted fault that halves Rtc, in the shaper's schematic and in its
 layout script alike, is caught neither by row tail_residue nor by the model's
 row model_tail_residue. With the shaper extracted, the sign-off's fault runs
-of ``make test`` on a clean clone at commit f26b8e9 give a tail residue of
+of ``make test`` on a clean clone at commit 988b769 give a tail residue of
 1.67 % at tt, 1.31 % at ss_cold, 1.04 % at ss_hot and 6.22 % at ff_cold with
 the fault in place, against the 15 % limit. The same run gives 0.98 %,
 4.77 %, 4.61 % and 4.77 % without it. The model, fitted on the faulted

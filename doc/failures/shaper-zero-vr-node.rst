@@ -5,7 +5,9 @@ The tail zero of the built shaper does not follow Rtc. With Rtc halved, bench
 ``loops`` fits τtc = 215.6 ns at tt against 211.1 ns with the design as drawn
 (core extracted, ``signoff sim signoff/divtail.toml loops --corner tt`` on a
 patched copy). The shaper alone, its schematic driven at N4 by a voltage
-source at 0.95 V, gives the same picture at tt:
+source at 0.95 V, gives the same picture at tt (``tclsh
+scripts/shaper_zero.tcl``, which runs ``benches/blocks/shaper_zero.sp`` on
+the schematic netlist and on a copy with Rtc halved):
 
 .. list-table::
    :header-rows: 1

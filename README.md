@@ -128,7 +128,7 @@ Bench `model` of the sign-off fits the parameters on the transistors at each cor
 | `model/` | the real-number model |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `scripts/` | the crossing runs, the sorted-netlist comparison, the pile-up runs, the datasheet's results table and its plots |
+| `scripts/` | the crossing runs, the sorted-netlist comparison, the shaper-zero runs, the pile-up runs, the datasheet's results table and its plots |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the estimator's pytest cases, the model's Icarus checks and the planted faults |
 | `doc/` | the datasheet and its plots (`doc/plots/`), the pile-up records, the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
