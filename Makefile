@@ -10,11 +10,14 @@ DRAWN := divtail_follower divtail_shaper
 DRAWN_GDS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CROSSING_JOBS ?= 4
+MARGIN_JOBS ?= 3
+MARGIN_SAMPLES ?= 30
+MARGINS_OUT ?= doc/records/follower-margins.txt
 DATASHEET_RUN ?= build/signoff
 DATASHEET_TEXT ?= make signoff in $(DATASHEET_RUN)
 PILEUP_PARAMS ?= build/pileup/sim/spec/model/tt/model_params.txt
 
-.PHONY: all setup netlist layout signoff test model-check crossings pileup plots datasheet clean
+.PHONY: all setup netlist layout signoff test model-check crossings margins pileup plots datasheet clean
 
 all: netlist layout
 
@@ -63,9 +66,13 @@ test: setup netlist layout
 	python3 -m pytest tests
 	@$(MAKE) --no-print-directory signoff
 
-# Run each block bench at the crossings, outside CI
+# Run each block bench and the channel's noise bench at the crossings, outside CI
 crossings: netlist
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/crossings.tcl --jobs $(CROSSING_JOBS)
+
+# Record the follower's saturation margins over corners and samples, outside CI
+margins: netlist
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) tclsh scripts/margins.tcl $(MARGINS_OUT) --samples $(MARGIN_SAMPLES) --jobs $(MARGIN_JOBS)
 
 PLOT_RUNS ?= $(BUILD)/signoff/divtail/spec
 

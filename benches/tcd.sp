@@ -8,10 +8,11 @@ Idet 0 IN EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 .control
-* N4 with cancellation on
+* N4 and the input level with cancellation on
 op
 let n4_v = v(xdut.n4)
-print n4_v
+let in_level_mv = 1000 * (v(IN) - v(xdut.xcore.vref_in))
+print n4_v in_level_mv
 set n4_on = "$&n4_v"
 
 * Operating point and delta pulse with VTCD at VSS

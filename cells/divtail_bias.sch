@@ -26,13 +26,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 840 -280 0 0 {name=MPV W=10 L=2 nf=1 ad=2.9 as=2.
 C {sky130_fd_pr/res_high_po_0p35.sym} 860 -120 0 0 {name=RPV L=17.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -980 0 0 {name=MPVD W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -980 0 0 {name=MVREF W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -120 0 0 {name=RVREF L=109.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -120 0 0 {name=RVREF L=113.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -520 0 0 {name=MFOLCA W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 -280 0 0 {name=MFOLA W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1340 -120 0 0 {name=RFOLA L=17.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -280 0 0 {name=MFOLA W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1340 -120 0 0 {name=RFOLA L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 -520 0 0 {name=MFOLCB W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -280 0 0 {name=MFOLB W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1580 -120 0 0 {name=RFOLB L=17.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -280 0 0 {name=MFOLB W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1580 -120 0 0 {name=RFOLB L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -520 0 0 {name=MAMPCA W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -280 0 0 {name=MAMPA W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1820 -120 0 0 {name=RAMPA L=17.6 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -65,6 +65,8 @@ T {mirror drain near 0.17 V} 435 -685 0 0 0.2 0.2 {}
 T {long for low CLM error} 872 -952 0 0 0.2 0.2 {}
 T {same poly and density as the sink} 1115 -90 0 0 0.2 0.2 {}
 T {one tenth of a unit} 3032 -252 0 0 0.2 0.2 {}
+T {4 uA unit, 8/2 um on 22 um} 1352 -252 0 0 0.2 0.2 {}
+T {4 uA unit, 8/2 um on 22 um} 1592 -252 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 360 -520 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 360 -280 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 300 -200 0 0 {name=l3 sig_type=std_logic lab=SREFA}
@@ -380,4 +382,4 @@ N 3260 0 3500 0 {lab=VSS}
 T {divtail_bias} 0 -1300 0 0 0.8 0.8 {}
 T {Cascoded NMOS mirrors from IREF to the block biases and VREF_IN} 0 -1210 0 0 0.4 0.4 {}
 T {IREF ends in the degenerated NMOS units MREFA and MREFB. RCAS sets the cascode gate (the IREF pin) above the mirror gate NG, so every mirror device sits at the same drain voltage and every output keeps compliance down to about 0.4 V.} 0 80 0 0 0.3 0.3 {}
-T {VREF_IN is 5 uA through 110 kOhm of the same 0.35 um poly as the follower sink, so it follows the sink drop over the resistor corners.} 0 140 0 0 0.3 0.3 {}
+T {VREF_IN is 5 uA through 114 kOhm of the same 0.35 um poly as the follower sink, so it follows the sink drop over the resistor corners and leaves the sink 0.15 V.} 0 140 0 0 0.3 0.3 {}

@@ -1,26 +1,25 @@
 # divtail follower layout
 
 # Device sizes (um)
-# MREF covers MREFA and MREFB, MSERVO the servo pair and MSERVON its load.
-array set W {MCG 40 MNRC 40 MSINK 40 MNREF 40 MSRC 40 MCPY 40 MREF 40 MIN 720 MINC 720 MTRIM 320
-    MAMPREF 8 MAMPREFC 8 MTAIL 1 MSERVO 4 MSERVON 1}
-array set L {MCG 1 MNRC 1 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5 MTRIM 0.5
-    MAMPREF 0.5 MAMPREFC 0.5 MTAIL 0.5 MSERVO 4 MSERVON 6}
-array set FW {MCG 10 MNRC 10 MSINK 10 MNREF 10 MSRC 10 MCPY 10 MREF 10 MIN 10 MINC 10 MTRIM 10
-    MAMPREF 8 MAMPREFC 8 MTAIL 1 MSERVO 4 MSERVON 1}
+# MREF covers MREFA and MREFB, MIN covers MINA and MINB, MINC covers MINCA and MINCB.
+array set W {MCG 40 MNRC 40 MSINK 40 MNREF 40 MSRC 40 MCPY 40 MREF 40 MIN 1440 MINC 1440
+    MAMPREF 14 MLS 400 MPR 0.42 MSTP 0.42 MSTD 1 MSA 8 MSC 8}
+array set L {MCG 1 MNRC 1 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5
+    MAMPREF 0.5 MLS 0.5 MPR 1 MSTP 8 MSTD 8 MSA 4 MSC 8}
+array set FW {MCG 10 MNRC 10 MSINK 10 MNREF 10 MSRC 10 MCPY 10 MREF 10 MIN 10 MINC 10
+    MAMPREF 7 MLS 10 MPR 0.42 MSTP 0.42 MSTD 1 MSA 4 MSC 4}
 
 # Resistor lengths (um), series segments and widths
-array set RL {RSINK 177.70 RNREF 177.70 RREFA 171.46 RREFB 171.46 RSRC 171.46 RCPY 171.46
-    RAMPCAS 31.2 RFP 906.2 RFN 906.2 RCASF 906.2 RVREF 906.2 RBIAS 1812.94
-    RLOAD 12.36 RTRIM 3.23}
+array set RL {RSINK 222.1 RNREF 222.1 RREFA 235 RREFB 235 RSRC 235 RCPY 235
+    RAMPCAS 31 RFP 906.2 RFN 906.2 RCASF 906.2 RL 11 RS 4}
 array set RN {RSINK 4 RNREF 4 RREFA 4 RREFB 4 RSRC 4 RCPY 4 RAMPCAS 2
-    RFP 20 RFN 20 RCASF 20 RVREF 20 RBIAS 36 RLOAD 1 RTRIM 1}
+    RFP 20 RFN 20 RCASF 20 RL 1 RS 1}
 array set RW {RSINK 0.69 RNREF 0.69 RREFA 0.69 RREFB 0.69 RSRC 0.69 RCPY 0.69 RAMPCAS 0.35
-    RFP 0.35 RFN 0.35 RCASF 0.35 RVREF 0.35 RBIAS 0.35 RLOAD 1.41 RTRIM 1.41}
+    RFP 0.35 RFN 0.35 RCASF 0.35 RL 1.41 RS 1.41}
 
-# MIM units (um) and array columns and rows
-array set CU {CFP 23.21 CFN 23.21 CCPL 23.21 CCASF 23.21 CSERVO 21.54 CVREF 24.905}
-array set CN {CFP 3 CFN 3 CCPL 3 CCASF 3 CSERVO 3 CVREF 2}
+# MIM unit side and unit counts
+set mim_unit 23.21
+array set CN {CFP 3 CFN 3 CCASF 3 CCPL 14 CS 5}
 
 # Signal strips contacted over a short length only (um)
 set short_nets {OUT}
@@ -30,7 +29,7 @@ set short_len 1.5
 set stack_x 56.0
 set stack_y 4.0
 set amp_x 97.0
-set trim_x 166.0
+set amp_y 8.0
 
 # Load the drawing primitives
 source [file join [file dirname [file normalize [info script]]] primitives.tcl]
@@ -170,21 +169,6 @@ proc gatebus {tag net ybus {wbus 0.32}} {
     return [list $x1 $x2]
 }
 
-# Join every gate pad of a net with a local interconnect bar
-proc gateli {tag net} {
-    global gates
-    set xs {}
-    foreach g $gates($tag) {
-        lassign $g n gx1 gx2 py
-        if {$n ne $net} continue
-        lappend xs $gx1 $gx2
-        set y $py
-    }
-    set xs [lsort -real $xs]
-    hbar li [lindex $xs 0] [lindex $xs end] $y 0.17
-    return [list [lindex $xs 0] [lindex $xs end] $y]
-}
-
 # Draw a tap ring inside an outer box, in local interconnect only
 proc ring {type x1 y1 x2 y2} {
     set cont [expr {$type eq "nsd" ? "nsc" : "psc"}]
@@ -268,24 +252,53 @@ proc resrow {tag x y w pitch pos body level} {
 # Return the drawn body of one segment, so that the extracted lengths add up
 proc segbody {name} {
     global RL RN
-    return [expr {round(($RL($name) / $RN($name) - 0.16) * 200.0) / 200.0}]
+    return [expr {round((double($RL($name)) / $RN($name) - 0.16) * 200.0) / 200.0}]
 }
 
-# Draw an array of MIM units on one bottom plate, with a plate ledge to the west
-proc mimarray {x y n unit} {
-    set gap 1.0
-    set span [expr {$n * $unit + ($n - 1) * $gap}]
-    rect m3 [expr {$x - 3.0}] [expr {$y - 0.2}] [expr {$x + $span + 0.2}] [expr {$y + $span + 0.2}]
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j < $n} {incr j} {
-            set ux [expr {$x + $i * ($unit + $gap)}]
-            set uy [expr {$y + $j * ($unit + $gap)}]
-            rect mimcap $ux $uy [expr {$ux + $unit}] [expr {$uy + $unit}]
-            rect mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $unit - 0.2}] [expr {$uy + $unit - 0.2}]
+# Draw an array of MIM units on one bottom plate with a ledge below it. units
+# maps each device to its {column row} slots, and the top plates of a device's
+# neighbouring units are bridged on metal4.
+proc mimarray {x y cols rows units} {
+    global mim_unit mim_slot
+    set u $mim_unit
+    set p [expr {$u + 1.0}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 1.5}] [expr {$x + $cols * $p - 1.0 + 0.2}] [expr {$y + $rows * $p - 1.0 + 0.2}]
+    dict for {name slots} $units {
+        foreach slot $slots {
+            lassign $slot c r
+            set ux [expr {$x + $c * $p}]
+            set uy [expr {$y + $r * $p}]
+            rect mimcap $ux $uy [expr {$ux + $u}] [expr {$uy + $u}]
+            rect mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $u - 0.2}] [expr {$uy + $u - 0.2}]
+            rect m4 [expr {$ux + 0.1}] [expr {$uy + 0.1}] [expr {$ux + $u - 0.1}] [expr {$uy + $u - 0.1}]
+            if {[lsearch $slots [list [expr {$c + 1}] $r]] >= 0} {
+                rect m4 [expr {$ux + $u - 0.1}] [expr {$uy + 0.1}] [expr {$ux + $p + 0.1}] [expr {$uy + $u - 0.1}]
+            }
+            if {[lsearch $slots [list $c [expr {$r + 1}]]] >= 0} {
+                rect m4 [expr {$ux + 0.1}] [expr {$uy + $u - 0.1}] [expr {$ux + $u - 0.1}] [expr {$uy + $p + 0.1}]
+            }
+            set mim_slot($name,$c,$r) [list $ux $uy]
         }
     }
-    rect m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $span - 0.1}] [expr {$y + $span - 0.1}]
-    return $span
+    return [expr {$x + $cols * $p - 1.0 + 0.2}]
+}
+
+# Run a metal4 lead from a via at height y up into a unit's top plate, from
+# metal2 or, with from m3, from a metal3 riser
+proc mimlead {name c r x y {from m2}} {
+    global mim_slot
+    lassign $mim_slot($name,$c,$r) ux uy
+    if {$x < $ux + 0.5 || $x > $ux + $::mim_unit - 0.5} { error "$name lead at $x misses its unit" }
+    if {$from eq "m2"} { via2 $x $y }
+    via3 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    vbar m4 $x $y [expr {$uy + 1.0}] 0.3
+}
+
+# Extend a bottom plate down to a track with a metal3 tab
+proc mimtab {x yplate y} {
+    vbar m3 $x $y $yplate 1.0
+    via2 $x $y
 }
 
 load divtail_follower
@@ -452,12 +465,9 @@ foreach net {PGF IB_FOL} x [list $x_pgf $x_ibf] ya [list [expr {$y3t + 0.9}] [ex
 }
 set pin(IB_FOL) [list m3 $x_ibf [expr {$y3t + 3.0}]]
 
-# Lay the supply rails along the bottom
-set cell_x2 240.0
+# Supply rail heights
 set vss_y 1.0
 set vdd_y 2.6
-hbar m2 0.0 $cell_x2 $vss_y 1.0
-hbar m2 0.0 $cell_x2 $vdd_y 1.0
 
 # Tie the sink ring to the ground rail
 foreach x [list [expr {$ring_x1 + 1.0}] [expr {$xc - 4.0}] [expr {$xc + 4.0}] [expr {$ring_x2 - 1.0}]] {
@@ -508,7 +518,6 @@ rise $x 3.9 [expr {$y1t + 0.55}]
 set x [drop rs B b 3.9]
 hbar m2 [lindex $bus(SNREF) 1] $x [expr {$y1t + 1.15}] 0.32
 rise $x 3.9 [expr {$y1t + 1.15}]
-set rs_x2 [expr {$rs_x + 9 * $rpitch + $RW(RSINK)}]
 
 # Draw the source resistors, common centroid
 puts "follower: source resistors"
@@ -531,43 +540,58 @@ via2 $x_ngj [expr {$y1 - 1.5}]
 via2 $x_ngj $y_ng
 vbar m3 $x_ngj [expr {$y1 - 1.5}] $y_ng 0.3
 
-# Draw the amplifier input and cascode rows, with well taps between islands
+# Draw the amplifier input and cascode rows. The input islands alternate
+# MINA and MINB about the MAMPREF island in the middle of the row.
 puts "amplifier: input and cascode rows"
-set amp_y 8.0
-set nI [expr {$W(MIN) / $FW(MIN)}]
-set per 12
-set nIsl [expr {$nI / $per}]
-set wi [expr {$per * $L(MIN) + ($per + 1) * 0.29}]
-set wd [expr {$L(MIN) + 0.29}]
+set slots {A B A B REF B A B A}
+set nslot [llength $slots]
+set per [expr {$W(MIN) / $FW(MIN) / ($nslot - 1)}]
 set ya $amp_y
 set yat [expr {$ya + $FW(MIN)}]
 set yb [expr {$yat + 2.5}]
 set ybt [expr {$yb + $FW(MINC)}]
-foreach row {in cas} yy [list $ya $yb] fw [list $FW(MIN) $FW(MINC)] l [list $L(MIN) $L(MINC)] side {b t} \
-        nets {{VDD G1 D1} {D1 PCF GATE}} {
-    lassign $nets s g d
-    set x $amp_x
-    for {set i 0} {$i < $nIsl} {incr i} {
-        set items [fingers $s $g $d $per]
-        if {$i == 0} { set items [concat $s ~ $items] }
-        if {$i == $nIsl - 1} { set items [concat $items ~ $s] }
-        set x [island $row $x $yy $fw $l pfetlvt $items $side]
-        if {$i < $nIsl - 1} {
-            tapstrip $row VDD [expr {$x + 0.27}] $yy $fw nsd
-            set x [expr {$x + 0.95}]
-        }
+set x $amp_x
+set k 0
+foreach slot $slots {
+    set slotx($k) $x
+    if {$slot eq "REF"} {
+        # Tie both replica gates to their outer drains
+        set x [island in $x $ya $FW(MAMPREF) $L(MAMPREF) pfetlvt {PA ~ VDD ~ PA} b]
+    } else {
+        set items [fingers VDD G1 D1 $per]
+        if {$k == 0} { set items [concat VDD ~ $items] }
+        if {$k == $nslot - 1} { set items [concat $items ~ VDD] }
+        set x [island in $x $ya $FW(MIN) $L(MIN) pfetlvt $items b]
     }
+    if {$k < $nslot - 1} {
+        tapstrip in VDD [expr {$x + 0.27}] $ya $FW(MIN) nsd
+        tapstrip cas VDD [expr {$x + 0.27}] $yb $FW(MINC) nsd
+        set x [expr {$x + 0.95}]
+    }
+    incr k
 }
 set amp_x2 $x
+set k 0
+foreach slot $slots {
+    if {$slot ne "REF"} {
+        set items [fingers D1 PCF GATE $per]
+        if {$k == 0} { set items [concat D1 ~ $items] }
+        if {$k == $nslot - 1} { set items [concat $items ~ D1] }
+        island cas $slotx($k) $yb $FW(MINC) $L(MINC) pfetlvt $items t
+    }
+    incr k
+}
 set aring_x1 [expr {$amp_x - 1.5}]
 set aring_x2 [expr {$amp_x2 + 1.5}]
 set aring_y1 [expr {$ya - 2.3}]
 set aring_y2 [expr {$ybt + 2.3}]
 ring nsd $aring_x1 $aring_y1 $aring_x2 $aring_y2
 rect nwell [expr {$aring_x1 - 0.18}] [expr {$aring_y1 - 0.18}] [expr {$aring_x2 + 0.18}] [expr {$aring_y2 + 0.18}]
+set cell_x2 [expr {$aring_x2 + 0.2}]
 
 # Strap the amplifier rows
 set bus(G1) [gatebus in G1 [expr {$ya - 0.95}]]
+set bus(PA,amp) [gatebus in ~PA [expr {$ya - 1.55}]]
 strap in VDD [expr {$yat + 0.6}] 0.5
 strap cas VDD [expr {$yat + 0.6}] 0.5
 strap in D1 [expr {$yat + 1.3}]
@@ -576,11 +600,12 @@ set bus(GATE,amp) [strap cas GATE [expr {$yat + 1.9}]]
 set bus(PCF) [gatebus cas PCF [expr {$ybt + 0.95}]]
 
 # Tie the well ring to the supply rail
-foreach x [list [expr {$aring_x1 + 1.0}] [expr {($aring_x1 + $aring_x2) / 2.0}] [expr {$aring_x2 - 1.0}]] {
+foreach x [list [expr {$aring_x1 + 1.0}] [expr {$slotx(2) + 2.0}] [expr {$slotx(6) + 2.0}] [expr {$aring_x2 - 1.0}]] {
     mcon $x [expr {$aring_y1 + 0.205}]
     vbar m1 $x $vdd_y [expr {$aring_y1 + 0.35}] 0.29
     via1 $x $vdd_y
 }
+
 # Join the inner supply bus to the ring ends on metal2
 set yv [expr {$yat + 0.6}]
 foreach x [list [expr {$aring_x1 + 0.205}] [expr {$aring_x2 - 0.205}]] {
@@ -589,303 +614,314 @@ foreach x [list [expr {$aring_x1 + 0.205}] [expr {$aring_x2 - 0.205}]] {
 }
 hbar m2 [expr {$aring_x1 + 0.05}] [expr {$aring_x2 - 0.05}] $yv 0.5
 
-# Reserve metal4 tracks between the stack and the capacitors
-set track_ngf 61.8
-set track_in 63.4
-set track_g1 64.5
-
-# Rise IN and NGF inside the sink ring, on opposite sides
-set x_in [expr {$ring_x1 + 1.2}]
-set x_ngf [expr {$ring_x2 - 1.2}]
-hbar m2 $x_in [lindex $bus(IN,sink) 0] [expr {$y1t + 2.35}] 0.32
-via2 $x_in [expr {$y1t + 2.35}]
-vbar m3 $x_in [expr {$y1t + 2.35}] $track_in 0.3
-via3 $x_in $track_in
-hbar m2 [lindex $bus(NGF,sink) 1] $x_ngf [expr {$y1 - 0.9}] 0.32
-via2 $x_ngf [expr {$y1 - 0.9}]
-vbar m3 $x_ngf [expr {$y1 - 0.9}] $track_ngf 0.3
-via3 $x_ngf $track_ngf
-set pin(IN) [list m3 $x_in [expr {$y2t + 1.0}]]
-
-# Carry NGF and NG to the left channel
-set x_ch_ng 2.5
-set x_ch_ngf 4.0
-hbar m4 $x_ch_ngf $x_ngf $track_ngf 0.3
-via3 $x_ch_ngf $track_ngf
-hbar m2 $x_ch_ng [lindex $bus(NGd,cg) 0] $y_ng 0.32
-via2 $x_ch_ng $y_ng
-hbar m2 $x_ch_ng $slotx(hi,CPY) $y_land 0.38
-via2 $x_ch_ng $y_land
-
-# Run GATE east on metal2 to the amplifier and the trim device
+# Run GATE east on metal2 from the common-gate pair into the amplifier
 set y_gate [expr {$y1t + 3.4}]
+hbar m2 [lindex $bus(GATE,cg) 1] [lindex $bus(GATE,amp) 0] $y_gate 0.32
 
-# Draw the amplifier bias, tail and servo pair in their own well
-puts "amplifier: bias and servo pair"
-set bx [expr {$amp_x + 2.0}]
-set by 37.0
-set xt $bx
-tapstrip bias VDD $xt $by $FW(MAMPREF) nsd
-set x [island bias [expr {$xt + 0.68}] $by $FW(MAMPREF) $L(MAMPREF) pfetlvt {VDD PA DA IB_AMP PA} b]
-set x [island bias [expr {$x + 1.0}] $by $FW(MTAIL) $L(MTAIL) pfetlvt {VDD PA TAIL} b]
-set x [island bias [expr {$x + 1.0}] $by $FW(MSERVO) $L(MSERVO) pfetlvt {DS1 IN TAIL VRF VC} b]
-tapstrip bias VDD [expr {$x + 0.27}] $by $FW(MSERVO) nsd
-rect nwell [expr {$bx - 0.18}] [expr {$by - 0.18}] [expr {$x + 0.86}] [expr {$by + $FW(MAMPREF) + 0.18}]
-set byt [expr {$by + $FW(MAMPREF)}]
-set bus(PAg) [gatebus bias PA [expr {$by - 0.95}]]
-set bus(IB_AMP) [gatebus bias IB_AMP [expr {$by - 1.55}]]
-set bus(INs) [gatebus bias IN [expr {$by - 2.15}]]
-set bus(VRF) [gatebus bias VRF [expr {$by - 2.75}]]
-set bus(VDDb) [strap bias VDD [expr {$byt + 0.6}]]
-set bus(PAd) [strap bias PA [expr {$byt + 1.2}]]
-set bus(TAIL) [strap bias TAIL [expr {$byt + 1.8}]]
-set bus(DS1) [strap bias DS1 [expr {$byt + 2.4}]]
-set bus(VC) [strap bias VC [expr {$byt + 3.0}]]
-
-# Drop the bias well supply to the rail on metal3
-set xv [expr {[lindex $bus(VDDb) 1] + 0.6}]
-hbar m2 [lindex $bus(VDDb) 1] $xv [expr {$byt + 0.6}] 0.32
-via2 $xv [expr {$byt + 0.6}]
-via2 $xv $vdd_y
-vbar m3 $xv $vdd_y [expr {$byt + 0.6}] 0.3
-
-# Join the PA gate and drain buses
-set x_pa 84.3
-hbar m2 $x_pa [lindex $bus(PAg) 0] [expr {$by - 0.95}] 0.32
-hbar m2 $x_pa [lindex $bus(PAd) 0] [expr {$byt + 1.2}] 0.32
-via2 $x_pa [expr {$by - 0.95}]
-via2 $x_pa [expr {$byt + 1.2}]
-
-# Feed IN to the servo gate from the coupling capacitor's plate riser
-set x_inb [expr {$amp_x + 5.5}]
-hbar m2 $x_inb [lindex $bus(INs) 0] [expr {$by - 2.15}] 0.32
-via2 $x_inb [expr {$by - 2.15}]
-vbar m3 $x_inb [expr {$by - 2.15}] 66.9 0.3
-via3 $x_inb $track_in
-hbar m4 $x_in $x_inb $track_in 0.3
-
-# Raise G1 from the input row to the coupling capacitor
-set x_g1 [expr {$amp_x + 3.0}]
-hbar m2 $x_g1 [lindex $bus(G1) 0] [expr {$ya - 0.95}] 0.32
+# Raise G1, PA and PCF over the first input island. Each riser sits on a
+# diffusion strip, clear of the gate vias of the buses it lands on.
+set x_g1 [expr {$slotx(0) + 0.145 + 2 * 0.79}]
+set x_pa [expr {$slotx(0) + 0.145 + 3 * 0.79}]
+set x_pcf [expr {$slotx(0) + 0.145 + 4 * 0.79}]
 via2 $x_g1 [expr {$ya - 0.95}]
-vbar m3 $x_g1 [expr {$ya - 0.95}] $track_g1 0.3
-via3 $x_g1 $track_g1
-hbar m4 $x_g1 92.65 $track_g1 0.3
-vbar m4 92.5 [expr {$track_g1 - 0.15}] 67.5 0.3
+hbar m2 $x_pa [lindex $bus(PA,amp) 0] [expr {$ya - 1.55}] 0.32
+via2 $x_pa [expr {$ya - 1.55}]
+via2 $x_pcf [expr {$ybt + 0.95}]
 
-# Draw the cascode resistor of the amplifier bias
-puts "amplifier: cascode bias resistor"
-set ra_x [expr {$amp_x + 22.0}]
-set ra_y [expr {$by - 2.6}]
-resrow ra $ra_x $ra_y 0.35 0.83 {D A A D} [dict create A [segbody RAMPCAS] D [segbody RAMPCAS]] {A 0}
-# Tie the dummy ends to the bias lines that pass under their heads
-lassign [lindex $rterm(ra,D) 0] xr yr
-via1 $xr [expr {$by - 0.95}]
-lassign [lindex $rterm(ra,D) 1] xr yr
-via1 $xr [expr {$by - 1.55}]
-set x_ibamp 190.775
+# Draw the pseudo-resistor halves, each in a well of its own source
+puts "amplifier: pseudo-resistor and cascode bias"
+set px [expr {$slotx(0) + 4.5}]
+set pry(pr1) 36.5
+set pry(pr2) 40.5
+foreach tag {pr1 pr2} net {PA G1} {
+    set yy $pry($tag)
+    tapstrip $tag $net $px [expr {$yy - 0.29}] 1.0 nsd
+    island $tag [expr {$px + 0.68}] $yy $FW(MPR) $L(MPR) pfetlvt [list MID ~ $net] t
+    rect nwell [expr {$px - 0.5}] [expr {$yy - 0.8}] [expr {$px + 2.76}] [expr {$yy + 1.2}]
+    set ystrip($tag) [expr {$yy + $FW(MPR) / 2.0}]
+}
+set x_mid [expr {$px + 0.68 + 0.145}]
+set x_prs [expr {$px + 0.68 + 0.29 + $L(MPR) + 0.145}]
+vbar m1 $x_mid [expr {$pry(pr1) + $FW(MPR) - 0.1}] [expr {$pry(pr2) + 0.1}] 0.23
+foreach tag {pr1 pr2} xr [list $x_pa $x_g1] {
+    via1 [expr {$px + 0.205}] $ystrip($tag)
+    via1 $x_prs $ystrip($tag)
+    hbar m2 $xr $x_prs $ystrip($tag) 0.32
+    via2 $xr $ystrip($tag)
+}
+
+# Draw the cascode bias resistor, its dummies tied to the neighbouring ends
+set ra_x [expr {$px + 3.0}]
+set ra_y 45.0
+resrow ra $ra_x $ra_y $RW(RAMPCAS) 0.83 {D A A D} [dict create A [segbody RAMPCAS] D [segbody RAMPCAS]] {A 0}
+foreach d $rterm(ra,D) end {a b} {
+    lassign $d xd
+    lassign $rterm(ra,A,$end) xa ya_r
+    hbar m1 [expr {min($xd, $xa)}] [expr {max($xd, $xa)}] [expr {$ya_r - 0.6}] 0.35
+}
+set x_iba [expr {$ra_x + 3.4}]
 lassign $rterm(ra,A,a) xr yr
-hbar m2 [lindex $bus(IB_AMP) 1] $x_ibamp [expr {$by - 1.55}] 0.32
-via1 $xr [expr {$by - 1.55}]
+via1 $xr $yr
+hbar m2 $x_pa $xr $yr 0.32
+via2 $x_pa $yr
 lassign $rterm(ra,A,b) xr yr
-hbar m2 [lindex $bus(PAg) 1] $xr [expr {$by - 0.95}] 0.32
-via1 $xr [expr {$by - 0.95}]
+via1 $xr $yr
+hbar m2 $xr $x_iba $yr 0.32
+via2 $x_iba $yr
+set y_iba $yr
 
-# Draw the trim device, its islands split by substrate taps
-puts "amplifier: trim device and loads"
-set tx $trim_x
-set ty 8.0
-set nT [expr {$W(MTRIM) / $FW(MTRIM)}]
-set perT 8
-set x $tx
-for {set i 0} {$i < $nT / $perT} {incr i} {
-    tapstrip trimtap VSS $x $ty $FW(MTRIM) psd
-    vbar li [expr {$x + 0.205}] 5.0 [expr {$ty + 0.1}] 0.17
-    set x [island trim [expr {$x + 0.68}] $ty $FW(MTRIM) $L(MTRIM) nfetlvt [fingers STRIM VC GATE $perT] b]
-    set x [expr {$x + 0.27}]
-}
-tapstrip trimtap VSS $x $ty $FW(MTRIM) psd
-vbar li [expr {$x + 0.205}] 5.0 [expr {$ty + 0.1}] 0.17
-set tx2 [expr {$x + 0.41}]
-rect psd [expr {$tx}] 4.8 $tx2 5.21
-rect psc [expr {$tx + 0.12}] 4.92 [expr {$tx2 - 0.12}] 5.09
-rect li [expr {$tx + 0.04}] 4.92 [expr {$tx2 - 0.04}] 5.09
-foreach x [list [expr {$tx + 3.0}] [expr {$tx2 - 3.0}]] {
-    mcon $x 5.005
-    vbar m1 $x $vss_y 5.1 0.29
-    via1 $x $vss_y
-}
-set bus(VCg) [gatebus trim VC [expr {$ty - 0.95}]]
-set bus(STRIM) [strap trim STRIM [expr {$ty + $FW(MTRIM) + 0.6}]]
-strap trim GATE $y_gate
+# Draw the level-shift sink MLS in its own guard ring
+puts "amplifier: level-shift sink"
+set mx [expr {$px + 9.0}]
+set my 36.7
+set items [concat SLS ~ [fingers SLS VS GATE [expr {$W(MLS) / $FW(MLS)}]] ~ SLS]
+set mx2 [island mls $mx $my $FW(MLS) $L(MLS) nfetlvt $items b]
+set myt [expr {$my + $FW(MLS)}]
+ring psd [expr {$mx - 1.6}] [expr {$my - 2.5}] [expr {$mx2 + 1.6}] [expr {$myt + 2.1}]
+set bus(VS,mls) [gatebus mls VS [expr {$my - 0.9}]]
+set bus(SLS) [strap mls SLS [expr {$myt + 0.55}]]
+set bus(GATE,mls) [strap mls GATE [expr {$myt + 1.15}]]
 
-# Draw the loads of the amplifier output and the trim source
-set rl_x [expr {$tx2 + 3.85}]
-hbar m2 [lindex $bus(GATE,cg) 1] [expr {$rl_x + 1.5}] $y_gate 0.32
-resrow rl $rl_x [expr {$y_gate - 15.4}] 1.41 1.89 {A} [dict create A [segbody RLOAD]] {A 0}
+# Tie the ring to a ground line under the island
+set y_vssb [expr {$my - 1.5}]
+foreach x [list [expr {$mx + 1.0}] [expr {$mx2 - 1.0}]] {
+    mcon $x [expr {$my - 2.5 + 0.205}]
+    vbar m1 $x [expr {$my - 2.5 + 0.205}] $y_vssb 0.29
+    via1 $x $y_vssb
+}
+
+# Lift GATE from the amplifier to the MLS drains
+set x_gr [expr {$slotx(2) + 0.54 + 15 * 0.79}]
+via2 $x_gr $y_gate
+via2 $x_gr [expr {$myt + 1.15}]
+vbar m3 $x_gr $y_gate [expr {$myt + 1.15}] 0.3
+
+# Draw the degeneration and load resistors beside the ring
+set rd_x [expr {$mx2 + 3.0}]
+resrow rdeg $rd_x [expr {$my + 2.9}] $RW(RS) 1.89 {A} [dict create A [segbody RS]] {A 0}
+lassign $rterm(rdeg,A,b) xr yr
+via1 $xr [expr {$myt + 0.55}]
+hbar m2 [lindex $bus(SLS) 1] $xr [expr {$myt + 0.55}] 0.32
+lassign $rterm(rdeg,A,a) xr yr
+vbar m1 $xr $y_vssb [expr {$yr - 0.5}] 0.35
+via1 $xr $y_vssb
+set rl_x [expr {$rd_x + 2.4}]
+resrow rl $rl_x [expr {$my - 2.7}] $RW(RL) 1.89 {A} [dict create A [segbody RL]] {A 0}
 lassign $rterm(rl,A,b) xr yr
-via1 $xr $y_gate
+via1 $xr [expr {$myt + 1.15}]
+hbar m2 [lindex $bus(GATE,mls) 1] $xr [expr {$myt + 1.15}] 0.32
 lassign $rterm(rl,A,a) xr yr
-vbar m1 $xr $vss_y $yr 0.6
-via1 $xr $vss_y
-set rt_x [expr {$rl_x + 3.0}]
-set y_strim [expr {$ty + $FW(MTRIM) + 0.6}]
-resrow rt $rt_x [expr {$y_strim - 6.31}] 1.41 1.89 {A} [dict create A [segbody RTRIM]] {A 0}
-lassign $rterm(rt,A,b) xr yr
-hbar m2 [lindex $bus(STRIM) 1] $xr $y_strim 0.32
-via1 $xr $y_strim
-lassign $rterm(rt,A,a) xr yr
-vbar m1 $xr $vss_y $yr 0.6
-via1 $xr $vss_y
+via1 $xr $y_vssb
 
-# Draw the servo load pair (standard threshold) with its own taps
-puts "amplifier: servo load pair"
-set sx [expr {$trim_x + 16.0}]
-set sy 40.0
-tapstrip servotap VSS [expr {$sx - 0.68}] $sy 1.0 psd
-set x [island servo $sx $sy $FW(MSERVON) $L(MSERVON) nfet {DS1 DS1 VSS DS1 VC} b]
-tapstrip servotap VSS [expr {$x + 0.27}] $sy 1.0 psd
-foreach t $strips(servotap) { lappend strips(servo) $t }
-set syt [expr {$sy + $FW(MSERVON)}]
-set bus(DS1g) [gatebus servo DS1 [expr {$sy - 0.95}]]
-set bus(DS1d) [strap servo DS1 [expr {$syt + 0.6}]]
-set bus(VSSs) [strap servo VSS [expr {$syt + 1.2}]]
-set bus(VCd) [strap servo VC [expr {$syt + 1.8}]]
+# Draw the servo pair and its tail, common centroid with end dummies
+puts "servo: pair, tail and mirror"
+set sx [expr {$rl_x + 4.6}]
+set ny 38.5
+set nyt [expr {$ny + $FW(MSA)}]
+tapstrip srv VSS $sx $ny $FW(MSA) psd
+set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {DSA ~ DSA IN TAIL VREF_IN VS VREF_IN TAIL IN DSA ~ DSA} b]
+tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSA) psd
+set x [island srv [expr {$x + 0.95}] $ny $FW(MSTD) $L(MSTD) nfet {NB ~ VSS NB TAIL} b]
+tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSTD) psd
+set bus(IN,srv) [gatebus srv IN [expr {$ny - 0.9}]]
+set bus(VREF_IN) [gatebus srv VREF_IN [expr {$ny - 1.5}]]
+set x_nbd [lindex [gatebus srv ~NB [expr {$ny - 0.9}]] 0]
+set bus(NB,srv) [list $x_nbd [lindex [gatebus srv NB [expr {$ny - 0.9}]] 1]]
+strap srv VSS $y_vssb
+set bus(DSA,srv) [strap srv DSA [expr {$nyt + 0.55}]]
+strap srv TAIL [expr {$nyt + 1.15}]
+set bus(VS,srv) [strap srv VS [expr {$nyt + 1.75}]]
 
-# Link DS1, VC and ground of the servo on metal3
-set x_ds1 [expr {$sx - 1.5}]
-hbar m2 [lindex $bus(DS1) 1] $x_ds1 [expr {$byt + 2.4}] 0.32
-hbar m2 $x_ds1 [lindex $bus(DS1g) 0] [expr {$sy - 0.95}] 0.32
-hbar m2 $x_ds1 [lindex $bus(DS1d) 0] [expr {$syt + 0.6}] 0.32
-foreach y [list [expr {$sy - 0.95}] [expr {$syt + 0.6}] [expr {$byt + 2.4}]] { via2 $x_ds1 $y }
-vbar m3 $x_ds1 [expr {$sy - 0.95}] [expr {$byt + 2.4}] 0.3
-set x_vsss [expr {$sx - 3.2}]
-hbar m2 $x_vsss [lindex $bus(VSSs) 0] [expr {$syt + 1.2}] 0.32
-via2 $x_vsss [expr {$syt + 1.2}]
-via2 $x_vsss $vss_y
-vbar m3 $x_vsss $vss_y [expr {$syt + 1.2}] 0.3
-set x_vc 165.0
-hbar m2 [lindex $bus(VC) 1] $x_vc [expr {$byt + 3.0}] 0.32
-hbar m2 [lindex $bus(VCd) 1] $x_vc [expr {$syt + 1.8}] 0.32
-hbar m2 [lindex $bus(VCg) 1] $x_vc [expr {$ty - 0.95}] 0.32
-foreach y [list [expr {$ty - 0.95}] [expr {$syt + 1.8}] [expr {$byt + 3.0}]] { via2 $x_vc $y }
-set x_vrf 163.0
-hbar m2 [lindex $bus(VRF) 1] $x_vrf [expr {$by - 2.75}] 0.32
-via2 $x_vrf [expr {$by - 2.75}]
+# Draw the servo mirror and the tail's reference device in a supply well. The
+# mirror is split at its VS drain by a well tap, to keep every finger near one.
+set py 52.0
+set pyt [expr {$py + $FW(MSC)}]
+set x [expr {$sx - 0.27}]
+foreach items {{DSA ~ DSA DSA VDD DSA VS} {VS DSA VDD DSA DSA ~ DSA}} {
+    tapstrip pm VDD [expr {$x + 0.27}] $py $FW(MSC) nsd
+    set x [island pm [expr {$x + 0.95}] $py $FW(MSC) $L(MSC) pfetlvt $items b]
+}
+tapstrip pm VDD [expr {$x + 0.27}] $py $FW(MSC) nsd
+set x [island pm [expr {$x + 0.95}] $py $FW(MSTP) $L(MSTP) pfetlvt {VDD PA NB} b]
+tapstrip pm VDD [expr {$x + 0.27}] $py $FW(MSC) nsd
+set px2 [expr {$x + 0.68}]
+rect nwell [expr {$sx - 0.5}] [expr {$py - 0.5}] [expr {$px2 + 0.5}] [expr {$pyt + 0.5}]
+set bus(DSA,g) [gatebus pm DSA [expr {$py - 0.9}]]
+set bus(PA,g) [gatebus pm PA [expr {$py - 1.5}]]
+set bus(VDD,pm) [strap pm VDD [expr {$pyt + 0.55}]]
+set bus(VS,pm) [strap pm VS [expr {$pyt + 1.15}]]
+set bus(DSA,pm) [strap pm DSA [expr {$pyt + 1.75}]]
+set bus(NB,pm) [strap pm NB [expr {$pyt + 2.35}]]
 
-# Place the filter and coupling capacitors, two rows of three arrays
+# Carry PA from its riser to the reference device gate
+hbar m2 $x_pa [lindex $bus(PA,g) 0] [expr {$py - 1.5}] 0.32
+via2 $x_pa [expr {$py - 1.5}]
+vbar m3 $x_pa [expr {$ya - 1.55}] [expr {$py - 1.5}] 0.3
+
+# Join DSA, VS and NB between the rows on metal3
+set x_dsa [expr {$sx - 2.0}]
+foreach y [list [expr {$nyt + 0.55}] [expr {$py - 0.9}] [expr {$pyt + 1.75}]] b [list $bus(DSA,srv) $bus(DSA,g) $bus(DSA,pm)] {
+    hbar m2 $x_dsa [lindex $b 0] $y 0.32
+    via2 $x_dsa $y
+}
+vbar m3 $x_dsa [expr {$nyt + 0.55}] [expr {$pyt + 1.75}] 0.3
+set x_vs [expr {$sx + 32.0}]
+foreach y [list [expr {$my - 0.9}] [expr {$nyt + 1.75}] [expr {$pyt + 1.15}]] b [list $bus(VS,mls) $bus(VS,srv) $bus(VS,pm)] {
+    hbar m2 [lindex $b 1] $x_vs $y 0.32
+    via2 $x_vs $y
+}
+set x_nb [expr {$sx + 46.5}]
+hbar m2 [lindex $bus(NB,srv) 0] $x_nb [expr {$ny - 0.9}] 0.32
+hbar m2 $x_nb [lindex $bus(NB,pm) 0] [expr {$pyt + 2.35}] 0.32
+via2 $x_nb [expr {$ny - 0.9}]
+via2 $x_nb [expr {$pyt + 2.35}]
+vbar m3 $x_nb [expr {$ny - 0.9}] [expr {$pyt + 2.35}] 0.3
+
+# Bring VREF_IN out to a pad on metal3
+set x_vref [expr {$sx - 1.0}]
+hbar m2 $x_vref [lindex $bus(VREF_IN) 0] [expr {$ny - 1.5}] 0.32
+via2 $x_vref [expr {$ny - 1.5}]
+vbar m3 $x_vref [expr {$ny - 2.1}] [expr {$ny - 0.9}] 0.3
+set pin(VREF_IN) [list m3 $x_vref [expr {$ny - 1.5}]]
+
+# Feed the bias area from supply risers at the east end
+set x_vssr [expr {$amp_x2 - 0.7}]
+set x_vddr [expr {$amp_x2 + 0.1}]
+hbar m2 $x_vssr [expr {$mx + 1.0}] $y_vssb 0.32
+hbar m2 [lindex $bus(VDD,pm) 1] $x_vddr [expr {$pyt + 0.55}] 0.32
+foreach y [list $vss_y $y_vssb] { via2 $x_vssr $y }
+foreach y [list $vdd_y [expr {$pyt + 0.55}]] { via2 $x_vddr $y }
+
+# Place the capacitor arrays in one row above a channel of metal2 tracks. Nets
+# that share a track height have spans that never overlap. Each plate keeps a
+# ledge, so that its tabs meet the plate well away from the units.
 puts "capacitors and filter resistors"
-set cx(A) 9.0
-set cx(B) 89.0
-set cx(C) 171.0
-set cy1 67.0
-set cy2 147.0
-foreach {name col row} {CFP A 1 CCPL B 1 CCASF C 1 CFN A 2 CSERVO B 2 CVREF C 2} {
-    set cy [expr {$row == 1 ? $cy1 : $cy2}]
-    set span($name) [mimarray $cx($col) $cy $CN($name) $CU($name)]
+array set track {VSS 68.2 VDD 68.8 IB_FOL 69.4 NG 70.0 NGF 70.0 IB_AMP 70.0 PGF 70.6 IN 70.6 PCF 71.2}
+set y_plate 72.2
+set y_cap [expr {$y_plate + 1.5}]
+set y_lead [expr {$y_plate - 0.75}]
+set x 1.7
+foreach {name cols rows slots} {
+    CFP 1 3 {{0 0} {0 1} {0 2}}
+    CFN 1 3 {{0 0} {0 1} {0 2}}
+    CCASF 1 3 {{0 0} {0 1} {0 2}}
+    CCPL 4 4 {{0 0} {1 0} {2 0} {3 0} {0 1} {1 1} {2 1} {3 1} {0 2} {1 2} {2 2} {3 2} {0 3} {1 3}}
+    CS 2 3 {{0 0} {1 0} {0 1} {1 1} {0 2}}
+} {
+    if {[llength $slots] != $CN($name)} { error "$name has [llength $slots] units, $CN($name) wanted" }
+    set cx($name) $x
+    set x [expr {[mimarray $x $y_cap $cols $rows [dict create $name $slots]] + 2.2}]
 }
 
 # Draw the long filter resistors under the arrays. Each dummy end is tied to
 # the neighbouring terminal, which keeps it shorted and free of current.
 proc longres {tag name x y} {
-    global RN rterm
+    global RN RW rterm
     set pos [concat D [lrepeat $RN($name) A] D]
     set b [segbody $name]
-    resrow $tag $x $y 0.35 0.83 $pos [dict create A $b D $b] {A 0}
+    resrow $tag $x $y $RW($name) 0.83 $pos [dict create A $b D $b] {A 0}
     foreach d $rterm($tag,D) end {a b} {
         lassign $d xd
         lassign $rterm($tag,A,$end) xa ya
         hbar m1 [expr {min($xd, $xa)}] [expr {max($xd, $xa)}] [expr {$ya - 0.6}] 0.35
     }
 }
-longres rfp RFP 12.0 70.0
-longres rcasf RCASF 174.0 70.0
-longres rfn RFN 12.0 149.0
-longres rbias RBIAS 95.0 149.0
-longres rvref RVREF 174.0 149.0
+set y_res [expr {$y_cap + 0.5}]
+longres rfp RFP [expr {$cx(CFP) + 2.3}] $y_res
+longres rfn RFN [expr {$cx(CFN) + 2.7}] $y_res
+longres rcasf RCASF [expr {$cx(CCASF) + 1.6}] $y_res
 
-# Bring a terminal down to a via stack at height y
-proc tap_term {tag end y} {
-    set x [drop $tag A $end $y]
-    via1 $x $y
-    via2 $x $y
+# Land a resistor terminal on its track
+proc onto {tag end net} {
+    global track
+    set x [drop $tag A $end $track($net)]
+    via1 $x $track($net)
     return $x
 }
 
-# Connect IB_FOL and PGF to the source group's gate buses and the capacitor
-set x [tap_term rfp a 65.0]
-hbar m2 $x [lindex $bus(IB_FOL,hi) 0] [expr {$y4t + 1.5}] 0.32
-via2 $x [expr {$y4t + 1.5}]
-vbar m3 $x [expr {$y4t + 1.5}] 65.0 0.3
-set x [tap_term rfp b 65.0]
-hbar m2 $x [lindex $bus(PGF,hi) 0] [expr {$y4t + 0.9}] 0.32
-via2 $x [expr {$y4t + 0.9}]
-vbar m3 $x [expr {$y4t + 0.9}] 65.0 0.3
-via3 $x 65.0
-vbar m4 $x 65.0 67.5 0.3
+# Connect IB_FOL, PGF and the source gate filter
+set x [onto rfp a IB_FOL]
+hbar m2 $x $x_ibf $track(IB_FOL) 0.32
+vbar m3 $x_ibf [expr {$y4t + 1.5}] $track(IB_FOL) 0.3
+via2 $x_ibf $track(IB_FOL)
+set x [onto rfp b PGF]
+set x_lead [expr {$cx(CFP) + $mim_unit - 1.4}]
+hbar m2 $x $x_pgf $track(PGF) 0.32
+vbar m3 $x_pgf [expr {$y4t + 0.9}] $track(PGF) 0.3
+via2 $x_pgf $track(PGF)
+mimlead CFP 0 0 $x_lead $track(PGF)
 
-# Connect the amplifier cascode filter (PCF, IB_AMP)
-set x [tap_term rcasf a 65.0]
-hbar m2 [lindex $bus(PCF) 1] $x [expr {$ybt + 0.95}] 0.32
-via2 $x [expr {$ybt + 0.95}]
-vbar m3 $x [expr {$ybt + 0.95}] 65.0 0.3
-via3 $x 65.0
-vbar m4 $x 65.0 67.5 0.3
-set x [tap_term rcasf b 65.0]
-via2 $x [expr {$by - 1.55}]
-vbar m3 $x [expr {$by - 1.55}] 65.0 0.3
-set pin(IB_AMP) [list m3 $x 50.0]
+# Connect NG, NGF and the sink gate filter
+set x_ch_ng 2.5
+hbar m2 $x_ch_ng [lindex $bus(NGd,cg) 0] $y_ng 0.32
+via2 $x_ch_ng $y_ng
+hbar m2 $x_ch_ng $slotx(hi,CPY) $y_land 0.38
+via2 $x_ch_ng $y_land
+vbar m3 $x_ch_ng $y_ng $track(NG) 0.3
+via2 $x_ch_ng $track(NG)
+set x [onto rfn a NG]
+hbar m2 $x_ch_ng $x $track(NG) 0.32
+set x_ngf [expr {$ring_x2 - 1.2}]
+hbar m2 [lindex $bus(NGF,sink) 1] $x_ngf [expr {$y1 - 0.9}] 0.32
+via2 $x_ngf [expr {$y1 - 0.9}]
+vbar m3 $x_ngf [expr {$y1 - 0.9}] $track(NGF) 0.3
+via2 $x_ngf $track(NGF)
+set x [onto rfn b NGF]
+hbar m2 $x $x_ngf $track(NGF) 0.32
+mimlead CFN 0 0 [expr {$cx(CFN) + $mim_unit - 1.0}] $track(NGF)
 
-# Connect the sink filter (NG, NGF) through the left channel
-set x [tap_term rfn a 145.2]
-hbar m3 [expr {$x_ch_ng - 0.15}] $x 145.2 0.3
-vbar m3 $x_ch_ng $y_ng 145.2 0.3
-set x [tap_term rfn b 144.0]
-hbar m3 [expr {$x_ch_ngf - 0.15}] $x 144.0 0.3
-vbar m3 $x_ch_ngf $track_ngf 144.0 0.3
-via3 $x 144.0
-vbar m4 $x 144.0 147.5 0.3
+# Connect IN to the coupling capacitor's bottom plate, and from there down to the servo input
+set x_in [expr {$ring_x1 + 1.2}]
+hbar m2 $x_in [lindex $bus(IN,sink) 0] [expr {$y1t + 2.35}] 0.32
+via2 $x_in [expr {$y1t + 2.35}]
+vbar m3 $x_in [expr {$y1t + 2.35}] $track(IN) 0.3
+via2 $x_in $track(IN)
+set x_tab [expr {$cx(CCPL) + 1.5}]
+hbar m2 $x_in $x_tab $track(IN) 0.32
+mimtab $x_tab $y_plate $track(IN)
+set pin(IN) [list m3 $x_in [expr {$y2t + 1.0}]]
+set x_ins [expr {([lindex $bus(IN,srv) 0] + [lindex $bus(IN,srv) 1]) / 2.0 + 2.0}]
+vbar m3 $x_ins [expr {$ny - 0.9}] [expr {$y_plate + 0.3}] 0.4
+via2 $x_ins [expr {$ny - 0.9}]
 
-# Connect the amplifier input bias (G1, PA)
-set x [tap_term rbias a 145.2]
-rect m3 [expr {$x - 0.3}] 144.9 [expr {$x + 0.3}] 145.5
-via3 $x 145.2
-vbar m4 $x 138.3 145.2 0.3
-set x [tap_term rbias b 144.0]
-hbar m3 [expr {$x_pa - 0.15}] $x 144.0 0.3
-vbar m3 $x_pa [expr {$by - 0.95}] 144.0 0.3
+# Connect the coupling capacitor's top plate to G1
+vbar m3 $x_g1 [expr {$ya - 0.95}] $y_lead 0.3
+mimlead CCPL 0 0 $x_g1 $y_lead m3
 
-# Connect the reference filter (VRF, VREF_IN)
-set x [tap_term rvref a 145.2]
-via3 $x 145.2
-vbar m4 $x 145.2 147.5 0.3
-hbar m3 [expr {$x_vrf - 0.15}] $x 145.2 0.3
-vbar m3 $x_vrf [expr {$by - 2.75}] 145.2 0.3
-set x [tap_term rvref b 144.4]
-rect m3 [expr {$x - 0.5}] 143.9 [expr {$x + 0.5}] 144.9
-set pin(VREF_IN) [list m3 $x 144.4]
+# Connect PCF, IB_AMP and the cascode gate filter
+set x [onto rcasf a PCF]
+hbar m2 $x $x_pcf $track(PCF) 0.32
+vbar m3 $x_pcf [expr {$ybt + 0.95}] $track(PCF) 0.3
+via2 $x_pcf $track(PCF)
+mimlead CCASF 0 0 [expr {$x + 2.0}] $track(PCF)
+set x [onto rcasf b IB_AMP]
+hbar m2 $x $x_iba $track(IB_AMP) 0.32
+vbar m3 $x_iba $y_iba $track(IB_AMP) 0.3
+via2 $x_iba $track(IB_AMP)
+set pin(IB_AMP) [list m3 $x_iba [expr {$y_iba + 10.0}]]
 
-# Connect the servo output VC to its capacitor
-vbar m3 $x_vc [expr {$ty - 0.95}] 143.5 0.3
-via3 $x_vc 143.5
-hbar m4 150.0 $x_vc 143.5 0.3
-vbar m4 150.0 143.35 147.5 0.3
+# Connect the servo pole capacitor to VS
+vbar m3 $x_vs [expr {$my - 0.9}] $y_lead 0.3
+mimlead CS 0 0 $x_vs $y_lead m3
 
-# Tie the bottom plates to ground and the supply
-foreach col {A B C} {
-    set xl [expr {$cx($col) - 1.5}]
-    via2 $xl [expr {$cy2 + 0.3}]
-}
-hbar m2 [expr {$cx(A) - 1.5}] [expr {$cx(C) - 1.5}] [expr {$cy2 + 0.3}] 0.5
-set x_vssc 82.5
-via2 $x_vssc [expr {$cy2 + 0.3}]
-via2 $x_vssc $vss_y
-vbar m3 $x_vssc $vss_y [expr {$cy2 + 0.3}] 0.3
-foreach col {A C} {
-    set xl [expr {$cx($col) - 1.5}]
-    via2 $xl $vdd_y
-    vbar m3 $xl $vdd_y [expr {$cy1 - 0.1}] 0.3
-}
+# Tie the bottom plates to the supplies. The ground riser runs on into the
+# CS plate, which is its only tie.
+set x_vddl [expr {$cx(CFP) + 10.3}]
+set x_vssl [expr {$cx(CFN) + 10.7}]
+set x_vddc [expr {$cx(CCASF) + $mim_unit - 1.6}]
+mimtab $x_vddl $y_plate $track(VDD)
+mimtab $x_vddc $y_plate $track(VDD)
+mimtab $x_vssl $y_plate $track(VSS)
+hbar m2 $x_vddl $x_vddr $track(VDD) 0.32
+hbar m2 $x_vssl $x_vssr $track(VSS) 0.32
+vbar m3 $x_vssr $vss_y [expr {$y_plate + 0.3}] 0.3
+vbar m3 $x_vddr $vdd_y $track(VDD) 0.3
+via2 $x_vssr $track(VSS)
+via2 $x_vddr $track(VDD)
+
+# Lay the supply rails
+hbar m2 0.0 $cell_x2 $vss_y 1.0
+hbar m2 0.0 $cell_x2 $vdd_y 1.0
 
 # Label the ports in the schematic's order
 puts "ports"

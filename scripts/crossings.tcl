@@ -10,9 +10,14 @@ set out_dir [file join $root build crossings]
 set doc_path [file join $root doc crossings.rst]
 
 set jobs 4
+set only_benches {}
+set only_crossings {}
 foreach {option value} $argv {
     switch -- $option {
         --jobs {set jobs $value}
+        --benches {set only_benches [split $value ,]}
+        --crossings {set only_crossings [split $value ,]}
+        --out {set out_dir [file normalize $value]}
         default {puts stderr "crossings: unknown option $option"; exit 2}
     }
 }
@@ -29,6 +34,29 @@ set crossings {
     {ff_highrc_cold ff 0  1.89 high high}
 }
 set benches {bias follower shaper gain integrator buffer}
+set channel_benches {noise}
+set channel_figures {noise {enc_e enc_slope_e_per_pf enc_2pf_e enc_10pf_e}}
+
+# Keep the benches and crossings asked for
+# A run of a subset leaves doc/crossings.rst alone, since the page needs
+# every bench at every crossing.
+set partial [expr {[llength $only_benches] > 0 || [llength $only_crossings] > 0}]
+foreach {kind asked known} [list bench $only_benches [concat $benches $channel_benches] \
+                                crossing $only_crossings [lmap crossing $crossings {lindex $crossing 0}]] {
+    foreach name $asked {
+        if {$name ni $known} {
+            puts stderr "crossings: no $kind $name, choose from [join $known {, }]"
+            exit 2
+        }
+    }
+}
+if {[llength $only_benches] > 0} {
+    set benches [lmap bench $benches {expr {$bench in $only_benches ? $bench : [continue]}}]
+    set channel_benches [lmap bench $channel_benches {expr {$bench in $only_benches ? $bench : [continue]}}]
+}
+if {[llength $only_crossings] > 0} {
+    set crossings [lmap crossing $crossings {expr {[lindex $crossing 0] in $only_crossings ? $crossing : [continue]}}]
+}
 
 # The rescap files name the nominal corner typical.
 proc rescap_name {resistors capacitors} {
@@ -120,6 +148,60 @@ proc crossing_deck {kept crossing} {
     dict for {key count} $counts {
         if {$count != 1} {
             error "the bench has $count [dict get {lib .lib temp .temp supply {.param supply}} $key] lines where one is replaced"
+        }
+    }
+    return $deck
+}
+
+# Read a bench's entry in the sign-off configuration
+proc signoff_bench {name} {
+    global root
+    set path [file join $root signoff divtail.toml]
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set entries {}
+    set in_bench 0
+    foreach line [concat $lines {{[end]}}] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {$in_bench} {
+                lappend entries $entry
+            }
+            set in_bench [expr {$line eq {[[bench]]}}]
+            set entry [dict create]
+        } elseif {$in_bench && [regexp {^(\w+)\s*=\s*"(.*)"$} $line -> key value]} {
+            dict set entry $key $value
+        }
+    }
+    foreach entry $entries {
+        if {[dict exists $entry name] && [dict get $entry name] eq $name} {
+            return $entry
+        }
+    }
+    error "no bench $name in $path"
+}
+
+# Rewrite a channel bench for one crossing
+# A channel bench leaves its models, temperature, supply and cells to signoff,
+# so the crossing's header and the schematic netlists go after its title.
+proc channel_deck {path crossing} {
+    global root
+    lassign $crossing name process temperature supply
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+    set deck [list [lindex $lines 0]]
+    lappend deck {*}[model_header $crossing] ".temp $temperature" ".param vdd=$supply"
+    foreach cell [lsort [glob -directory [file join $root build cells] divtail_*.spice]] {
+        lappend deck ".include $cell"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]
+            && [file pathtype $path] eq "relative"} {
+            lappend deck ".include [file join $root $path]"
+        } else {
+            lappend deck $line
         }
     }
     return $deck
@@ -316,8 +398,14 @@ proc start_run {run} {
     lassign $run crossing bench
     set dir [dict get $runs $run dir]
     dict set runs $run start [clock milliseconds]
+    set command [list stdbuf -oL ngspice -b $bench.sp]
+
+    # Run the post step from the project's root, with SIGNOFF_DIR set as signoff sets it
+    if {[dict exists $runs $run post]} {
+        set command [list sh -c "$command && cd '$root' && SIGNOFF_DIR='$dir' [dict get $runs $run post]"]
+    }
     cd $dir
-    set started [catch {open "|stdbuf -oL ngspice -b $bench.sp 2>@1" r} pipe]
+    set started [catch {open "|$command 2>@1" r} pipe]
     cd $root
     if {$started != 0} {
         dict set runs $run result [dict create figures {} failures {} run_failure "ngspice did not start: $pipe"]
@@ -335,7 +423,7 @@ proc start_run {run} {
 # Close a run when ngspice exits, then start the next
 proc finish_run {run pipe log} {
     global runs done total
-    set status [pool_drain $pipe $log ngspice]
+    set status [pool_drain $pipe $log [expr {[dict exists $runs $run post] ? "ngspice or its post step" : "ngspice"}]]
     if {$status eq "running"} {
         return
     }
@@ -378,17 +466,17 @@ proc figure_value {bench crossing name} {
 # Screen the figures against tt
 # Figures that sit near zero at tt are kept out of the ratio test, since any
 # small shift makes a large ratio there.
-set residues {*offset* out_dc_current_na peaking_db}
+set residues {*offset* out_dc_current_na peaking_db in_level_mv}
 set ratio_limit 3.0
 set bias_limit 0.10
 set phase_limit 45.0
 
 proc screen {} {
-    global benches crossings bench_info residues ratio_limit bias_limit phase_limit runs
+    global benches channel_benches crossings bench_info residues ratio_limit bias_limit phase_limit runs
     set findings {}
     set worst [dict create margin {} bias {} phase {}]
     set failures [dict create]
-    foreach bench $benches {
+    foreach bench [concat $benches $channel_benches] {
         foreach crossing [lmap crossing $crossings {lindex $crossing 0}] {
             set result [dict get $runs [list $crossing $bench] result]
             if {[dict exists $result run_failure]} {
@@ -480,13 +568,13 @@ proc wrap {paragraph {width 78}} {
 
 # Write doc/crossings.rst
 proc write_doc {path} {
-    global benches crossings bench_info runs ratio_limit bias_limit phase_limit
+    global benches channel_benches crossings bench_info runs ratio_limit bias_limit phase_limit
     set names [lmap crossing $crossings {lindex $crossing 0}]
     set text {}
     lappend text ".. Generated by make crossings from scripts/crossings.tcl. Edits here are lost on the next run." ""
     lappend text "Block crossings" "===============" ""
     lappend text "This page is generated by ``make crossings`` from ``scripts/crossings.tcl``." ""
-    lappend text {*}[wrap "Each block of the channel has a short bench of its own in ``benches/blocks``. The sign-off corners move process, supply, temperature and the passives together, so they never put a fast process at a low supply and a high temperature, or set the transistors against the passives (a slow process with low resistors and capacitors, a fast one with high ones). The crossings below are those cases, taken from the specification's ranges. Each block bench is run once at each of them, and once at tt as the reference."] ""
+    lappend text {*}[wrap "Each block of the channel has a short bench of its own in ``benches/blocks``. The sign-off corners move process, supply, temperature and the passives together, so they never put a fast process at a low supply and a high temperature, or set the transistors against the passives (a slow process with low resistors and capacitors, a fast one with high ones). The crossings below are those cases, taken from the specification's ranges. Each block bench is run once at each of them, and once at tt as the reference. The channel's noise bench is run at the same crossings, for the ENC of the whole channel."] ""
     lappend text ".. list-table::" "   :header-rows: 1" "" \
         "   * - Crossing" "     - Process" "     - Temperature" "     - VDD" "     - Resistors and capacitors"
     foreach crossing $crossings {
@@ -544,6 +632,23 @@ proc write_doc {path} {
         }
     }
 
+    foreach bench $channel_benches {
+        set info [dict get $bench_info $bench]
+        lappend text "Channel noise" "-------------" ""
+        lappend text {*}[wrap "Bench ``[dict get $info deck]`` runs the whole channel. Its ENC step ``[dict get $info post]`` then reads the pulses and noise spectra in the run's folder, as it does under signoff. ``enc_e`` is the ENC at 5 pF, the figure that the specification limits, and ``enc_slope_e_per_pf`` is the steepest rise of ENC between neighbouring detector capacitances. Note that these runs use the schematic netlists of every cell, the follower and the shaper included, because the extracted core is only simulated inside signoff."] ""
+        lappend text ".. list-table::" "   :header-rows: 1" "" "   * - Figure"
+        foreach name $names {
+            lappend text "     - $name"
+        }
+        foreach name [dict get $info names] {
+            lappend text "   * - ``$name``"
+            foreach crossing $names {
+                lappend text "     - [cell_text [dict get $runs [list $crossing $bench] result] $name]"
+            }
+        }
+        lappend text ""
+    }
+
     lassign [screen] findings worst
     lappend text "Findings" "--------" ""
     lappend text [format "A figure is listed here when it failed, when a saturation margin is below zero,\nwhen a bias current is more than %.0f%% off its tt value, when a loop has less\nthan %.0f degrees of phase margin, or when a figure is more than %g times or less\nthan 1/%g of its tt value. The last test leaves out the figures that sit near\nzero at tt (offsets, the follower's output current and the peaking in dB)." \
@@ -592,8 +697,46 @@ set runs [dict create]
 set queue {}
 set bench_info [dict create]
 
-# Queue the integrator first, since its runs are the longest.
-foreach bench [concat integrator [lsearch -all -inline -not -exact $benches integrator]] {
+# Queue the channel's noise runs first, then the integrator's, since they are the longest.
+foreach bench $channel_benches {
+    set read_error ""
+    if {[catch {signoff_bench $bench} entry]} {
+        set read_error "bench not read: $entry"
+        puts "crossings: $read_error"
+        set entry [dict create deck "" post ""]
+    }
+    set names [dict get $channel_figures $bench]
+    set measures [dict create]
+    foreach name $names {
+        dict set measures $name {}
+    }
+    dict set bench_info $bench [dict create names $names dropped {} reason "" \
+                                    deck [dict get $entry deck] post [dict get $entry post]]
+    foreach crossing $crossings {
+        set name [lindex $crossing 0]
+        set dir [file join $out_dir $name $bench]
+        file mkdir $dir
+        set run [list $name $bench]
+        dict set runs $run [dict create dir $dir measures $measures post [dict get $entry post]]
+        if {$read_error ne ""} {
+            dict set runs $run result [dict create figures {} failures {} run_failure $read_error]
+            continue
+        }
+        if {[catch {channel_deck [file join $root [dict get $entry deck]] $crossing} deck]} {
+            puts "crossings: $name/$bench not written: $deck"
+            dict set runs $run result [dict create figures {} failures {} run_failure "deck not written: $deck"]
+            continue
+        }
+        set handle [open [file join $dir $bench.sp] w]
+        puts $handle [join $deck "\n"]
+        close $handle
+        set handle [open [file join $dir .spiceinit] w]
+        puts $handle "set num_threads=1\nset ng_nomodcheck"
+        close $handle
+        lappend queue $run
+    }
+}
+foreach bench [concat [lsearch -all -inline -exact $benches integrator] [lsearch -all -inline -not -exact $benches integrator]] {
     set read_error ""
     if {[catch {split_bench [file join $root benches blocks $bench.sp]} split]} {
         set read_error "bench not read: $split"
@@ -642,7 +785,7 @@ puts "crossings: runs took [expr {[clock seconds] - $start}] s"
 # Keep every figure as CSV for later reading
 set handle [open [file join $out_dir figures.csv] w]
 puts $handle "bench,figure,[join [lmap crossing $crossings {lindex $crossing 0}] ,]"
-foreach bench $benches {
+foreach bench [concat $benches $channel_benches] {
     foreach name [dict get $bench_info $bench names] {
         set row [list $bench $name]
         foreach crossing $crossings {
@@ -653,5 +796,9 @@ foreach bench $benches {
 }
 close $handle
 
-write_doc $doc_path
-puts "crossings: wrote [file tail $doc_path] and [file join $out_dir figures.csv]"
+if {$partial} {
+    puts "crossings: wrote [file join $out_dir figures.csv], and left [file tail $doc_path] as it was since only part was run"
+} else {
+    write_doc $doc_path
+    puts "crossings: wrote [file tail $doc_path] and [file join $out_dir figures.csv]"
+}

@@ -7,12 +7,12 @@ divtail_follower block testbench
 * supply and bias stand-ins
 .param supply=1.8
 VDD vdd 0 {supply}
-IFOL ib_fol 0 10u
+IFOL ib_fol 0 8u
 IAMP ib_amp 0 10u
 
 * VREF_IN stand-in, 5 uA through the sink poly as in divtail_bias
 IVREF 0 vref_in 5u
-XRVREF vref_in 0 0 sky130_fd_pr__res_high_po_0p35 L=109.59 mult=1 m=1
+XRVREF vref_in 0 0 sky130_fd_pr__res_high_po_0p35 L=113.6 mult=1 m=1
 
 * detector at IN and shaper load at OUT, as in the channel
 CDET in 0 5p
@@ -27,7 +27,7 @@ X1 vdd 0 in out vref_in ib_fol ib_amp divtail_follower
 
 * second copy with OUT held at 0.95 V, for the intrinsic current gain
 VDDB vddb 0 {supply}
-IFOLB ib_folb 0 10u
+IFOLB ib_folb 0 8u
 IAMPB ib_ampb 0 10u
 CDETB inb 0 5p
 IDETB 0 inb dc 0 ac 1
@@ -48,9 +48,11 @@ print in_dc_v out_dc_current_na idd_ua ib_fol_pin_v ib_amp_pin_v
 let margin_sink_v = @m.x1.xmsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xmsink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_cg_v = @m.x1.xmcg.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xmcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_src_v = @m.x1.xmsrc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margin_amp_v = @m.x1.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let margin_ampcas_v = @m.x1.xminc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xminc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print margin_sink_v margin_cg_v margin_src_v margin_amp_v margin_ampcas_v
+let margin_amp_v = @m.x1.xmina.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmina.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_ampcas_v = @m.x1.xminca.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xminca.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let margin_load_v = @m.x1.xmls.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xmls.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let in_level_mv = 1000*(v(in) - v(vref_in))
+print margin_sink_v margin_cg_v margin_src_v margin_amp_v margin_ampcas_v margin_load_v in_level_mv
 
 echo "follower: current gain"
 ac dec 40 1k 3G
