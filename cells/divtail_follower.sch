@@ -75,12 +75,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 3220 -520 1 1 {name=RFN L=906.2 model=res_
 T {gate filter} 3235 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 -400 0 0 {name=CFN model=cap_mim_m3_1 W=23.21 L=23.21 MF=3 spiceprefix=X}
 T {gate filter, three units} 3095 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -480 0 0 {name=MSTP W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {about 10 nA from the replica} 312 -452 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -480 0 0 {name=MSTP W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {about 5 nA from the replica, long for low servo noise} 312 -452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -140 0 1 {name=MSTD W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail reference} 288 -112 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 790 -140 0 0 {name=MST W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail, about 10 nA} 822 -112 0 0 0.2 0.2 {}
+T {tail, about 5 nA} 822 -112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -480 0 0 {name=MSC W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror, long for low offset} 652 -452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -480 0 0 {name=MSD W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -355,8 +355,8 @@ T {G1 is AC-coupled to IN through CCPL and held at the replica's gate PA through
 T {The DC servo compares IN with VREF_IN, filtered by RVREF and CVREF, and steers the degenerated sink MLS at GATE until IN equals VREF_IN.} 0 -1400 0 0 0.3 0.3 {}
 T {The source (RSRC, MSRC) and the sink (MSINK, RSINK) are copies of the IB_FOL reference. MNRC holds the drain of MNREF at the level of IN, as MCG holds the drain of MSINK.} 0 -1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 130 -320 1 1 {name=RVREF L=906.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {reference filter, the servo} 20 -180 0 0 0.2 0.2 {}
-T {passes VREF_IN up to 16 kHz} 20 -160 0 0 0.2 0.2 {}
+T {reference filter, keeps VREF_IN's} 20 -180 0 0 0.2 0.2 {}
+T {noise out of the band} 20 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=CVREF model=cap_mim_m3_1 W=23.21 L=23.21 MF=3 spiceprefix=X}
 T {three units} 215 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 130 -280 3 0 {name=l90 sig_type=std_logic lab=VSS}

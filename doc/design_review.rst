@@ -8,8 +8,8 @@ design now carries and the row, bench or test of this project that covers it.
 A finding whose cover is not built yet says so.
 
 Rows named here are those of ``signoff/divtail.toml`` and the specification
-rows that it includes. Every row runs at the corners tt, ss_cold, ss_hot and
-ff_cold.
+rows that it includes. Every row runs at the corners tt, ss_cold, ss_hot,
+ff_cold and ff_hot.
 
 First review
 ------------
@@ -212,3 +212,152 @@ pulses of one sign-off run at the four corners.
        (``doc/failures/follower-input-bias-20ua.rst``).
      - Row ``input_bias``, with the three records as ``out_of_reach``,
        printed as unmet.
+
+Review of the drawn and extracted channel
+-----------------------------------------
+
+The channel with its core drawn and extracted was read as a whole, with
+operating points, mismatch samples and variant benches run on copies. It met
+its rows at the four corners of that time by balances that the design did not
+hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - ENC at 5 pF was 929 e at ff, 70 C, 1.71 V with low R and C, a corner
+       that the sign-off did not run.
+     - serious
+     - Corner ff_hot joins both limits files and every row of the project.
+       The follower's second pass (finding 18) brings ENC at ff_hot under the
+       limit. The noise bench joins the crossing runs.
+     - Every row at ff_hot, rows enc and enc_aim; the noise section of
+       ``doc/crossings.rst``.
+   * - 18
+     - The follower's servo was railed at every corner, so IN sat 28 to 64 mV
+       above VREF_IN (119 mV in one sample) and MSERVOB was in triode.
+     - serious
+     - A new DC loop: a servo compares IN with VREF_IN and steers the
+       degenerated sink MLS at GATE, while G1 rests at the replica's gate PA
+       through a pseudo-resistor. Every device that carries current keeps at
+       least 50 mV of saturation margin at every corner and sample.
+     - Row ``in_level`` (IN less VREF_IN within 10 mV, 30 samples at every
+       corner); the margin record ``doc/records/follower-margins.txt``
+       (``make margins``).
+   * - 19
+     - The trim path, the 1.8 MOhm RBIAS at G1 and the VR node added about
+       250 e at ff_hot, and several filter capacitors did nothing.
+     - serious
+     - MTRIM, RTRIM, RLOAD, the old servo and RBIAS are gone, and CFP, CFN
+       and CCASF are cut to three units. CVREF stays, with three units,
+       because the new servo passes VREF_IN's noise into the band below its
+       loop's crossover (about 120 e at ff_hot on the schematic without
+       it). The VR node belongs to the shaper.
+     - Rows ``enc`` and ``enc_aim``; the split by device before and after in
+       ``doc/decisions.rst``.
+   * - 20
+     - The tail zero is not set by Rtc, so both planted Rtc faults are
+       missed.
+     - serious
+     - Not built yet: the shaper's second pass takes it.
+     - Faults ``shaper_rtc_half`` and ``shaper_rtc_half_model``, listed as
+       misses in ``signoff/pending``.
+   * - 21
+     - C4 is about 23 fF of the 76 fF at N4, and N4's run to the gain stage
+       is not estimated.
+     - serious
+     - Not built yet: the shaper's second pass takes it.
+     - Listed in ``signoff/pending``.
+   * - 22
+     - N4 and the gain follow the reference current, and N4 left its window
+       in one sample with VTCD at VSS.
+     - serious
+     - Not built yet: the shaper's second pass takes it.
+     - Row ``tcd_n4_level_samples``; the IREF rows are listed in
+       ``signoff/pending``.
+   * - 23
+     - The model leaves out the offset loop and misses the tail pulse.
+     - serious
+     - Not built yet: the model's own pass takes it.
+     - Listed in ``signoff/pending``.
+   * - 24
+     - Minor points: C3 is one instance with m, the amplifier's 1:90 mirror
+       had no matched layout, two notes described an older servo, MN4A kept
+       24 mV of margin in one sample.
+     - minor
+     - The replica MAMPREF sits in the middle of the MINA and MINB islands
+       with end dummies, and the two notes say that their circuit is gone. C3
+       and MN4A are not built yet.
+     - The follower's layout and LVS; the shaper's points are listed in
+       ``signoff/pending``.
+
+Review of the second-pass plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - MN4A's reference follows IREF and the poly corner by about 56 mV.
+     - serious
+     - Not built yet: the shaper's second pass takes it.
+     - Listed in ``signoff/pending``.
+   * - 26
+     - A DC-coupled PMOS pair doubles the amplifier's noise power.
+     - serious
+     - The single PMOS input stays. The pair was tried for supply rejection
+       and gave 1,021 e at tt (``doc/records/supply-rejection-3.txt``).
+     - Rows ``enc`` and ``in_level``.
+   * - 27
+     - VREF_IN's noise enters the band if it reaches the amplifier's input.
+     - serious
+     - VREF_IN reaches only the servo, through RVREF and CVREF (830 kOhm on
+       3.3 pF, a corner near 58 kHz).
+     - Row ``enc``.
+   * - 28
+     - With VTCD low nothing holds N4 but the follower's net current through
+       R3.
+     - serious
+     - Not built yet: the shaper's second pass takes it.
+     - Row ``tcd_n4_level_samples``.
+   * - 29
+     - The Rtc fault is marginal on the tail residue.
+     - moderate
+     - Not built yet: the shaper's second pass takes it.
+     - Faults ``shaper_rtc_half`` and ``shaper_rtc_half_model``, listed as
+       misses.
+
+A supply-rejection run added a further finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - IN followed VDD with a gain of 0.95 at 1 MHz, because the PMOS input's
+       source is on VDD, so 1 mV of supply pushes about 6 fC through the
+       detector's 5 pF.
+     - serious
+     - Not fixed. A local rail from a native follower and a PMOS pair with a
+       VSS-referred second gate were each tried, and none met both the
+       rejection row and the 900 e limit, which binds (``doc/records/supply-rejection-1.txt``
+       to ``-3.txt``). The rejection stays at about 0 dB.
+     - Row ``in_supply_rejection`` (bench ``psrr``), out of reach with three
+       records, listed as unmet in ``signoff/pending``.

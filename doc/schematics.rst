@@ -10,23 +10,32 @@ its size in a short text beside it.
 Follower
 --------
 
-IN enters at the left edge and runs to the source of the common-gate device
-MCG near the middle of the sheet. The drain of MCG is OUT, which leaves at the
-right edge. The source into OUT (RSRC, MSRC) hangs from VDD above MCG and the
-sink (MSINK, RSINK) sits below IN, so that the sheet's main column reads VDD,
-source, OUT, MCG, IN, sink, VSS. The source has no cascode, so each PMOS unit
-sits directly between its resistor and its drain.
-
-The sink's reference (MNRC, MNREF, RNREF) is drawn to the right of the sink.
-MNRC stands above MNREF as MCG stands above MSINK, and its gate is wired to
-GATE, so the sheet shows that MNREF's drain is held at the level of IN.
+IN enters at the left edge and runs across the middle of the sheet to the
+source of the common-gate device MCG. The drain of MCG is OUT, which leaves at
+the right edge. The source into OUT (RSRC, MSRC) hangs from VDD above MCG and
+the sink (MSINK, RSINK) sits below IN, so that the sheet's main column reads
+VDD, source, OUT, MCG, IN, sink, VSS. The sink's reference (MNRC, MNREF,
+RNREF) is drawn to the right of the sink. MNRC stands above MNREF as MCG
+stands above MSINK, and its gate is wired to GATE, so the sheet shows that
+MNREF's drain is held at the level of IN.
 
 The regulating amplifier is drawn above IN, to the left of MCG. CCPL couples
-IN up to G1, MIN and MINC drive GATE, and GATE returns to the gate of MCG.
-The servo is drawn below IN: it compares IN with the filtered VREF_IN and
-drives GATE through MTRIM. Both loops therefore close around MCG. The PMOS
-reference (two diode-connected units on IB_FOL), its copy into NG and the
-amplifier's bias are at the top left.
+IN up to G1, the input devices MINA and MINB hang from VDD, and their
+cascodes MINCA and MINCB drive GATE, which returns to the gate of MCG. The
+load RL and the degenerated sink MLS with RS hang from GATE down to VSS.
+
+The replica MAMPREF, the cascode-gate drop RAMPCAS and the cascode-gate filter
+(RCASF, CCASF) are at the top, between the source side and the amplifier. The
+pseudo-resistor MPR1 and MPR2 is drawn on one line from MAMPREF's gate PA to
+G1, so the sheet shows that G1 rests at PA. The PMOS reference (two
+diode-connected units on IB_FOL), its gate filter and the copy into NG are at
+the top left.
+
+The DC servo is drawn below IN on the left. VREF_IN enters through RVREF and
+CVREF as VRF, MSA and MSB compare IN with VRF over the tail MST, MSC and MSD
+mirror the result onto VS, and VS runs right to the gate of MLS, with CS to
+VSS. The servo therefore closes its loop around MCG through GATE, far below
+the amplifier's own band.
 
 Shaper
 ------
@@ -159,7 +168,7 @@ bias and control lines that cross the sheet:
    * - Cell
      - Nets joined by label
    * - divtail_follower
-     - PGF, IB_AMP, NG, VREF_IN, and VDD or VSS at device bodies
+     - PGF, IB_AMP, NG, PA, VRF, and VDD or VSS at device bodies
    * - divtail_shaper
      - VR, VTCD, IB_SH, and VDD or VSS at device bodies
    * - divtail_bias
@@ -206,3 +215,10 @@ from the grid schematic of the same circuit, and every comparison printed
 nothing, so the sorted netlists are identical. The ``.subckt`` lines and their
 port order are part of the compared text. The bias cell's PMOS diode was then
 renamed from MPV to MPVD, because its NMOS unit carries the name MPV too.
+
+The follower was drawn again for its second pass from a reference netlist of
+the new circuit. Its sorted netlist matched the reference in every device,
+connection and value, apart from the nrd, nrs, sa, sb, sd, mult and m fields
+that xschem writes on every transistor line. RVREF, CVREF and the last size
+changes (MCG, MNRC) were then drawn into the sheet, and the netlist that
+``make netlist`` writes from it is the one that the layout matches in LVS.

@@ -4,22 +4,22 @@
 # MREF covers MREFA and MREFB, MIN covers MINA and MINB, MINC covers MINCA and MINCB.
 array set W {MCG 40 MNRC 40 MSINK 40 MNREF 40 MSRC 40 MCPY 40 MREF 40 MIN 1440 MINC 1440
     MAMPREF 14 MLS 400 MPR 0.42 MSTP 0.42 MSTD 1 MSA 8 MSC 8}
-array set L {MCG 1 MNRC 1 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5
+array set L {MCG 0.5 MNRC 0.5 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5
     MAMPREF 0.5 MLS 0.5 MPR 1 MSTP 8 MSTD 8 MSA 4 MSC 8}
 array set FW {MCG 10 MNRC 10 MSINK 10 MNREF 10 MSRC 10 MCPY 10 MREF 10 MIN 10 MINC 10
     MAMPREF 7 MLS 10 MPR 0.42 MSTP 0.42 MSTD 1 MSA 4 MSC 4}
 
 # Resistor lengths (um), series segments and widths
 array set RL {RSINK 222.1 RNREF 222.1 RREFA 235 RREFB 235 RSRC 235 RCPY 235
-    RAMPCAS 31 RFP 906.2 RFN 906.2 RCASF 906.2 RL 11 RS 4}
+    RAMPCAS 31 RFP 906.2 RFN 906.2 RCASF 906.2 RVREF 906.2 RL 11 RS 4}
 array set RN {RSINK 4 RNREF 4 RREFA 4 RREFB 4 RSRC 4 RCPY 4 RAMPCAS 2
-    RFP 20 RFN 20 RCASF 20 RL 1 RS 1}
+    RFP 20 RFN 20 RCASF 20 RVREF 20 RL 1 RS 1}
 array set RW {RSINK 0.69 RNREF 0.69 RREFA 0.69 RREFB 0.69 RSRC 0.69 RCPY 0.69 RAMPCAS 0.35
-    RFP 0.35 RFN 0.35 RCASF 0.35 RL 1.41 RS 1.41}
+    RFP 0.35 RFN 0.35 RCASF 0.35 RVREF 0.35 RL 1.41 RS 1.41}
 
 # MIM unit side and unit counts
 set mim_unit 23.21
-array set CN {CFP 3 CFN 3 CCASF 3 CCPL 14 CS 5}
+array set CN {CFP 3 CFN 3 CCASF 3 CCPL 14 CS 5 CVREF 3}
 
 # Signal strips contacted over a short length only (um)
 set short_nets {OUT}
@@ -301,6 +301,16 @@ proc mimtab {x yplate y} {
     via2 $x $y
 }
 
+# List the centres of a sink row net's strips, west to east
+proc sinkstrips {net} {
+    global strips
+    set xs {}
+    foreach s $strips(sink) {
+        if {[lindex $s 0] eq $net} { lappend xs [lindex $s 1] }
+    }
+    return [lsort -real $xs]
+}
+
 load divtail_follower
 snap internal
 box values 0 0 0 0
@@ -328,21 +338,55 @@ foreach items [list $itemsB [concat $itemsA ~ SSINK]] {
 }
 set y1t [expr {$y1 + $FW(MSINK)}]
 
-# Stack each common-gate island over its sink island
+# Stack the common-gate row over the sink row. Each MCG half is centred on
+# its sink half's IN drain and MNRC starts on the sink's first DNREF strip,
+# which keeps the IN and DNREF strips that drop to the shared buses clear of
+# the sink strips rising beside them.
 set y2 [expr {$y1t + 3.65}]
 set y2t [expr {$y2 + $FW(MCG)}]
 set nC [expr {$W(MCG) / $FW(MCG) / 2}]
 set nD [expr {$W(MNRC) / $FW(MNRC)}]
-set xl [expr {$xrow + 0.29 + $L(MSINK)}]
-set xm [expr {$xrow + $wA + $gap}]
-set xr [expr {$xm + $wB + $gap}]
+set sink_in [sinkstrips IN]
+set xb [expr {$xrow + $wA + $gap}]
+set xa2 [expr {$xb + $wB + $gap}]
+set cg_half [expr {$nC / 2 * ($L(MCG) + 0.29) + 0.145}]
+set xl [expr {[lindex $sink_in 0] - $cg_half}]
+set xm [expr {[lindex [sinkstrips DNREF] 0] - 0.145}]
+set xr [expr {[lindex $sink_in end] - $cg_half}]
 foreach x0 [list $xl $xm $xr] items [list [fingers IN GATE OUT $nC] [fingers DNREF GATE NG $nD] [fingers IN GATE OUT $nC]] {
     set x1 [island cg $x0 $y2 $FW(MCG) $L(MCG) nfetlvt $items b]
+    lappend cg_ends $x0 $x1
 }
-foreach xt [list [expr {$xm - 0.68}] [expr {$xr - 0.68}]] {
+foreach xt [list [expr {$xb - 0.68}] [expr {$xa2 - 0.68}]] {
     tapstrip cgtap VSS $xt $y2 $FW(MCG) psd
     vbar li [expr {$xt + 0.205}] [expr {$y2t - 0.1}] [expr {$y2t + 2.2}] 0.17
 }
+
+# Join the common-gate row's gate pads with one bar of local interconnect.
+# At L = 0.5 um a metal1 gate lead would sit too close to the IN and DNREF
+# strips beside it, so GATE is contacted only in the two gaps next to the
+# taps, clear of every strip.
+set cg_x1 [tcl::mathfunc::min {*}[lmap g $gates(cg) {lindex $g 1}]]
+set cg_x2 [tcl::mathfunc::max {*}[lmap g $gates(cg) {lindex $g 2}]]
+foreach g $gates(cg) {
+    if {[lindex $g 0] ne "GATE"} { error "common-gate row has a gate on [lindex $g 0]" }
+}
+rect li $cg_x1 [expr {$y2 - 0.405}] $cg_x2 [expr {$y2 - 0.235}]
+set cg_pad [expr {$y2 - 0.32}]
+set cg_gaps [list [list [expr {[lindex $cg_ends 1] - 0.03}] [expr {$xb - 0.59}]] \
+    [list [expr {$xa2 - 0.36}] [expr {[lindex $cg_ends 4] + 0.03}]]]
+set cg_contacts {}
+foreach span $cg_gaps {
+    lassign $span ga gb
+    if {$gb - $ga < 0.6} { error "no room for a GATE contact between $ga and $gb" }
+    set xg [expr {($ga + $gb) / 2.0}]
+    rect mcon [expr {$xg - 0.085}] [expr {$cg_pad - 0.085}] [expr {$xg + 0.085}] [expr {$cg_pad + 0.085}]
+    rect m1 [expr {$xg - 0.16}] [expr {$cg_pad - 0.115}] [expr {$xg + 0.16}] [expr {$y1t + 3.4}]
+    via1 $xg [expr {$y1t + 3.4}]
+    lappend cg_contacts $xg
+}
+set bus(GATE,cg) [list [expr {[lindex $cg_contacts 0] - 0.16}] [expr {[lindex $cg_contacts 1] + 0.16}]]
+hbar m2 {*}$bus(GATE,cg) [expr {$y1t + 3.4}] 0.32
 
 # End the row with dummies on their own islands, tied to ground, because a
 # dummy sharing diffusion with MCG would load IN
@@ -368,7 +412,6 @@ strap sink DNREF [expr {$y1t + 1.75}]
 strap cg DNREF [expr {$y1t + 1.75}]
 set bus(IN,sink) [strap sink IN [expr {$y1t + 2.35}]]
 set bus(IN,cg) [strap cg IN [expr {$y1t + 2.35}]]
-set bus(GATE,cg) [gatebus cg GATE [expr {$y1t + 3.4}]]
 
 # Draw the source group, two rows of four slots in own wells, common centroid
 puts "follower: source group"
@@ -719,12 +762,12 @@ set sx [expr {$rl_x + 4.6}]
 set ny 38.5
 set nyt [expr {$ny + $FW(MSA)}]
 tapstrip srv VSS $sx $ny $FW(MSA) psd
-set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {DSA ~ DSA IN TAIL VREF_IN VS VREF_IN TAIL IN DSA ~ DSA} b]
+set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {DSA ~ DSA IN TAIL VRF VS VRF TAIL IN DSA ~ DSA} b]
 tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSA) psd
 set x [island srv [expr {$x + 0.95}] $ny $FW(MSTD) $L(MSTD) nfet {NB ~ VSS NB TAIL} b]
 tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSTD) psd
 set bus(IN,srv) [gatebus srv IN [expr {$ny - 0.9}]]
-set bus(VREF_IN) [gatebus srv VREF_IN [expr {$ny - 1.5}]]
+set bus(VRF) [gatebus srv VRF [expr {$ny - 1.5}]]
 set x_nbd [lindex [gatebus srv ~NB [expr {$ny - 0.9}]] 0]
 set bus(NB,srv) [list $x_nbd [lindex [gatebus srv NB [expr {$ny - 0.9}]] 1]]
 strap srv VSS $y_vssb
@@ -777,12 +820,12 @@ via2 $x_nb [expr {$ny - 0.9}]
 via2 $x_nb [expr {$pyt + 2.35}]
 vbar m3 $x_nb [expr {$ny - 0.9}] [expr {$pyt + 2.35}] 0.3
 
-# Bring VREF_IN out to a pad on metal3
+# Place the VREF_IN pad on metal3 beside the servo, and lift VRF from the
+# middle of its gate bus. Both risers run up to the filter tracks later.
 set x_vref [expr {$sx - 1.0}]
-hbar m2 $x_vref [lindex $bus(VREF_IN) 0] [expr {$ny - 1.5}] 0.32
-via2 $x_vref [expr {$ny - 1.5}]
-vbar m3 $x_vref [expr {$ny - 2.1}] [expr {$ny - 0.9}] 0.3
 set pin(VREF_IN) [list m3 $x_vref [expr {$ny - 1.5}]]
+set x_vrf [expr {([lindex $bus(VRF) 0] + [lindex $bus(VRF) 1]) / 2.0}]
+via2 $x_vrf [expr {$ny - 1.5}]
 
 # Feed the bias area from supply risers at the east end
 set x_vssr [expr {$amp_x2 - 0.7}]
@@ -796,7 +839,8 @@ foreach y [list $vdd_y [expr {$pyt + 0.55}]] { via2 $x_vddr $y }
 # that share a track height have spans that never overlap. Each plate keeps a
 # ledge, so that its tabs meet the plate well away from the units.
 puts "capacitors and filter resistors"
-array set track {VSS 68.2 VDD 68.8 IB_FOL 69.4 NG 70.0 NGF 70.0 IB_AMP 70.0 PGF 70.6 IN 70.6 PCF 71.2}
+array set track {VSS 68.2 VDD 68.8 IB_FOL 69.4 VREF_IN 69.4 NG 70.0 NGF 70.0 IB_AMP 70.0 VRF 70.0
+    PGF 70.6 IN 70.6 PCF 71.2}
 set y_plate 72.2
 set y_cap [expr {$y_plate + 1.5}]
 set y_lead [expr {$y_plate - 0.75}]
@@ -807,6 +851,7 @@ foreach {name cols rows slots} {
     CCASF 1 3 {{0 0} {0 1} {0 2}}
     CCPL 4 4 {{0 0} {1 0} {2 0} {3 0} {0 1} {1 1} {2 1} {3 1} {0 2} {1 2} {2 2} {3 2} {0 3} {1 3}}
     CS 2 3 {{0 0} {1 0} {0 1} {1 1} {0 2}}
+    CVREF 1 3 {{0 0} {0 1} {0 2}}
 } {
     if {[llength $slots] != $CN($name)} { error "$name has [llength $slots] units, $CN($name) wanted" }
     set cx($name) $x
@@ -830,6 +875,7 @@ set y_res [expr {$y_cap + 0.5}]
 longres rfp RFP [expr {$cx(CFP) + 2.3}] $y_res
 longres rfn RFN [expr {$cx(CFN) + 2.7}] $y_res
 longres rcasf RCASF [expr {$cx(CCASF) + 1.6}] $y_res
+longres rvref RVREF [expr {$cx(CVREF) + 2.7}] $y_res
 
 # Land a resistor terminal on its track
 proc onto {tag end net} {
@@ -904,16 +950,30 @@ set pin(IB_AMP) [list m3 $x_iba [expr {$y_iba + 10.0}]]
 vbar m3 $x_vs [expr {$my - 0.9}] $y_lead 0.3
 mimlead CS 0 0 $x_vs $y_lead m3
 
+# Connect VREF_IN, VRF and the servo reference filter
+vbar m3 $x_vref [expr {$ny - 2.1}] $track(VREF_IN) 0.3
+via2 $x_vref $track(VREF_IN)
+set x [onto rvref a VREF_IN]
+hbar m2 $x_vref $x $track(VREF_IN) 0.32
+vbar m3 $x_vrf [expr {$ny - 1.5}] $track(VRF) 0.3
+via2 $x_vrf $track(VRF)
+onto rvref b VRF
+set x_lead [expr {$cx(CVREF) + $mim_unit - 1.0}]
+hbar m2 $x_vrf $x_lead $track(VRF) 0.32
+mimlead CVREF 0 0 $x_lead $track(VRF)
+
 # Tie the bottom plates to the supplies. The ground riser runs on into the
 # CS plate, which is its only tie.
 set x_vddl [expr {$cx(CFP) + 10.3}]
 set x_vssl [expr {$cx(CFN) + 10.7}]
 set x_vddc [expr {$cx(CCASF) + $mim_unit - 1.6}]
+set x_vssv [expr {$cx(CVREF) + 10.7}]
 mimtab $x_vddl $y_plate $track(VDD)
 mimtab $x_vddc $y_plate $track(VDD)
 mimtab $x_vssl $y_plate $track(VSS)
+mimtab $x_vssv $y_plate $track(VSS)
 hbar m2 $x_vddl $x_vddr $track(VDD) 0.32
-hbar m2 $x_vssl $x_vssr $track(VSS) 0.32
+hbar m2 $x_vssl $x_vssv $track(VSS) 0.32
 vbar m3 $x_vssr $vss_y [expr {$y_plate + 0.3}] 0.3
 vbar m3 $x_vddr $vdd_y $track(VDD) 0.3
 via2 $x_vssr $track(VSS)

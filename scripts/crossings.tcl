@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts process_pool.tcl]
+source [file join $root scripts kit_models.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set combined [file join $pdk_root $pdk libs.tech combined]
@@ -58,40 +59,12 @@ if {[llength $only_crossings] > 0} {
     set crossings [lmap crossing $crossings {expr {[lindex $crossing 0] in $only_crossings ? $crossing : [continue]}}]
 }
 
-# The rescap files name the nominal corner typical.
-proc rescap_name {resistors capacitors} {
-    set name {}
-    foreach {kind level} [list res $resistors cap $capacitors] {
-        lappend name ${kind}_[expr {$level eq "nom" ? "typical" : $level}]
-    }
-    return [join $name __]
-}
-
 # Write the model header of one crossing
 proc model_header {crossing} {
     global combined
     lassign $crossing name process temperature supply resistors capacitors
     set lines [list "* crossing $name: $process, $supply V, $temperature C, res $resistors, cap $capacitors"]
-    foreach param {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        lappend lines ".param $param"
-    }
-    set files [list continuous/parameters_fet_$process.spice \
-                   continuous/parameters_res_$resistors.spice \
-                   continuous/parameters_cap_$capacitors.spice]
-    foreach model {global fet bjt diodes resistors capacitors} {
-        lappend files continuous/models_$model.spice
-    }
-    set rescap [rescap_name $resistors $capacitors]
-    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/$rescap.spice rescap/${rescap}__lin.spice
-    foreach file $files {
-        set path [file join $combined $file]
-        if {![file exists $path]} {
-            error "no model file $path"
-        }
-        lappend lines ".include $path"
-    }
-    lappend lines ".option seed=1"
+    lappend lines {*}[kit_model_lines $combined $process $resistors $capacitors] ".option seed=1"
     return $lines
 }
 
@@ -392,9 +365,22 @@ proc read_log {log_path status measures_of} {
     return $result
 }
 
+# Write a run's deck and its .spiceinit
+# The runs go without ngbehavior=hsa, as benches are run by hand, because
+# under it the integrator's open-loop sweep steps gmin at every point and
+# takes about 1000 s instead of 30 s.
+proc write_run {dir bench deck} {
+    set handle [open [file join $dir $bench.sp] w]
+    puts $handle [join $deck "\n"]
+    close $handle
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck"
+    close $handle
+}
+
 # Start one run in its own folder
 proc start_run {run} {
-    global root runs running done
+    global root runs done
     lassign $run crossing bench
     set dir [dict get $runs $run dir]
     dict set runs $run start [clock milliseconds]
@@ -404,19 +390,13 @@ proc start_run {run} {
     if {[dict exists $runs $run post]} {
         set command [list sh -c "$command && cd '$root' && SIGNOFF_DIR='$dir' [dict get $runs $run post]"]
     }
-    cd $dir
-    set started [catch {open "|$command 2>@1" r} pipe]
-    cd $root
-    if {$started != 0} {
-        dict set runs $run result [dict create figures {} failures {} run_failure "ngspice did not start: $pipe"]
+    set failure [pool_spawn $dir $command [list finish_run $run]]
+    if {$failure ne ""} {
+        dict set runs $run result [dict create figures {} failures {} run_failure "ngspice did not start: $failure"]
         incr done
-        puts "crossings: $crossing/$bench did not start: $pipe"
+        puts "crossings: $crossing/$bench did not start: $failure"
         return
     }
-    set log [open [file join $dir run.log] w]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish_run $run $pipe $log]
-    incr running
     puts "crossings: $crossing/$bench started"
 }
 
@@ -727,12 +707,7 @@ foreach bench $channel_benches {
             dict set runs $run result [dict create figures {} failures {} run_failure "deck not written: $deck"]
             continue
         }
-        set handle [open [file join $dir $bench.sp] w]
-        puts $handle [join $deck "\n"]
-        close $handle
-        set handle [open [file join $dir .spiceinit] w]
-        puts $handle "set num_threads=1\nset ng_nomodcheck"
-        close $handle
+        write_run $dir $bench $deck
         lappend queue $run
     }
 }
@@ -762,16 +737,7 @@ foreach bench [concat [lsearch -all -inline -exact $benches integrator] [lsearch
             dict set runs $run result [dict create figures {} failures {} run_failure "deck not written: $deck"]
             continue
         }
-        set handle [open [file join $dir $bench.sp] w]
-        puts $handle [join $deck "\n"]
-        close $handle
-
-        # Run the benches as they are run by hand, without ngbehavior=hsa, because
-        # under it the integrator's open-loop sweep steps gmin at every point and
-        # takes about 1000 s instead of 30 s.
-        set handle [open [file join $dir .spiceinit] w]
-        puts $handle "set num_threads=1\nset ng_nomodcheck"
-        close $handle
+        write_run $dir $bench $deck
         lappend queue $run
     }
 }

@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts process_pool.tcl]
+source [file join $root scripts kit_models.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set combined [file join $pdk_root $pdk libs.tech combined]
@@ -166,34 +167,8 @@ if {[llength $devices] == 0} {
 # their number, as signoff numbers its own samples.
 proc model_header {corner sample} {
     global combined
-    set process [dict get $corner process]
-    set resistors [dict get $corner res]
-    set capacitors [dict get $corner cap]
-    set switch [expr {$sample > 0 ? 1 : 0}]
-    set lines {}
-    foreach param [list MC_MM_SWITCH=$switch MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1] {
-        lappend lines ".param $param"
-    }
-    set files [list continuous/parameters_fet_$process.spice \
-                   continuous/parameters_res_$resistors.spice \
-                   continuous/parameters_cap_$capacitors.spice]
-    foreach model {global fet bjt diodes resistors capacitors} {
-        lappend files continuous/models_$model.spice
-    }
-    set rescap {}
-    foreach {kind level} [list res $resistors cap $capacitors] {
-        lappend rescap ${kind}_[expr {$level eq "nom" ? "typical" : $level}]
-    }
-    set rescap [join $rescap __]
-    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/$rescap.spice rescap/${rescap}__lin.spice
-    foreach file $files {
-        set path [file join $combined $file]
-        if {![file exists $path]} {
-            error "no model file $path"
-        }
-        lappend lines ".include $path"
-    }
+    set lines [kit_model_lines $combined [dict get $corner process] [dict get $corner res] \
+                   [dict get $corner cap] [expr {$sample > 0 ? 1 : 0}]]
     lappend lines ".option seed=[expr {max($sample, 1)}]"
     return $lines
 }
@@ -227,22 +202,16 @@ proc margin_deck {corner sample} {
 
 # Start one run in its own folder
 proc start_run {run} {
-    global root runs running done
+    global runs done
     set dir [dict get $runs $run dir]
     dict set runs $run start [clock milliseconds]
-    cd $dir
-    set started [catch {open "|stdbuf -oL ngspice -b margins.sp 2>@1" r} pipe]
-    cd $root
-    if {$started != 0} {
-        dict set runs $run failure "ngspice did not start: $pipe"
+    set failure [pool_spawn $dir [list stdbuf -oL ngspice -b margins.sp] [list finish_run $run]]
+    if {$failure ne ""} {
+        dict set runs $run failure "ngspice did not start: $failure"
         incr done
-        puts "margins: $run did not start: $pipe"
+        puts "margins: $run did not start: $failure"
         return
     }
-    set log [open [file join $dir run.log] w]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish_run $run $pipe $log]
-    incr running
     puts "margins: $run started"
 }
 
@@ -346,7 +315,7 @@ dict for {run info} $runs {
 # pseudo-resistor), so it is marked rather than judged as a saturated device.
 set zero_vds 0.01
 set names [lmap corner $corners {dict get $corner name}]
-set lines [list "Follower saturation margins" ""]
+set lines [list "Follower saturation margins" "" "Written by scripts/margins.tcl (make margins) from the runs it names below."]
 lappend lines "vds - vdsat of every MOSFET in $follower_path, in mV, taken as magnitudes so that a saturated device of either polarity is positive."
 lappend lines "Channel operating point with tail cancellation on, schematic netlists from build/cells, models included as signoff includes them."
 lappend lines "Corners: [join $names {, }]. Samples: $samples a corner, seeds 1 to $samples with mismatch on, and one nominal run without."

@@ -116,14 +116,13 @@ proc compile_run {name top bench overrides} {
 
 # Start one run, then collect its figures when vvp exits
 proc start_run {name} {
-    global runs running
+    global runs
     set dir [dict get $runs $name dir]
     dict set runs $name start [clock milliseconds]
-    set pipe [open "|vvp -n [file join $dir run.vvp] 2>@1" r]
-    set log [open [file join $dir run.log] w]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish_run $name $pipe $log]
-    incr running
+    set failure [pool_spawn $dir [list vvp -n [file join $dir run.vvp]] [list finish_run $name]]
+    if {$failure ne ""} {
+        error "pileup: $name did not start: $failure"
+    }
     puts "pileup: $name started"
 }
 

@@ -37,6 +37,25 @@ proc pool_done {} {
     pool_next
 }
 
+# Start a command in a run's folder, its output copied to run.log there
+# Returns "" once started, or the reason it did not start. The callback is
+# called with the pipe and the log whenever output is ready.
+proc pool_spawn {dir command callback} {
+    global running
+    set here [pwd]
+    cd $dir
+    set started [catch {open "|$command 2>@1" r} pipe]
+    cd $here
+    if {$started != 0} {
+        return $pipe
+    }
+    set log [open [file join $dir run.log] w]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list {*}$callback $pipe $log]
+    incr running
+    return ""
+}
+
 # Copy what a run printed to its log
 # Returns "running" while the run goes on, else its exit: "" for success or
 # the reason it failed.

@@ -14,3 +14,8 @@ amplifier gain was near 10 because the load resistor also carried most of the
 600 uA. The common-gate device is now 40/1 um, RLOAD carries about 350 uA and
 the servo-controlled MTRIM carries the rest, so the gain is about 14. The
 typical run now gives Gms1 = 1.9 mS and 2.8 ns.
+
+This note describes the first amplifier. Its MTRIM and RLOAD are gone. In the
+present follower RL and the degenerated sink MLS share GATE's load, and the
+common-gate device is 40/0.5 um again, because the shorter device gave 28 e
+less at ff_hot on the schematic.
