@@ -43,8 +43,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -920 0 1 {name=MINCA W=720 L=0.5 nf=72 a
 T {cascode, removes Miller capacitance} 2032 -892 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -920 0 1 {name=MINCB W=720 L=0.5 nf=72 ad=104.4 as=104.4 pd=740.88 ps=740.88 nrd=0.0004028 nrs=0.0004028 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {cascode, other half} 2432 -892 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -700 0 0 {name=CCPL model=cap_mim_m3_1 W=23.21 L=23.21 MF=14 spiceprefix=X}
-T {14 units, 0.84 of IN reaches G1} 1835 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -700 0 0 {name=CCPL model=cap_mim_m3_1 W=23.21 L=23.21 MF=16 spiceprefix=X}
+T {16 units, 0.85 of IN reaches G1} 1835 -670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 -1160 2 1 {name=CCASF model=cap_mim_m3_1 W=23.21 L=23.21 MF=3 spiceprefix=X}
 T {cascode gate filter, three units} 2635 -1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2620 -920 2 0 {name=RCASF L=906.2 model=res_high_po_0p35 spiceprefix=X mult=1}

@@ -19,7 +19,7 @@ array set RW {RSINK 0.69 RNREF 0.69 RREFA 0.69 RREFB 0.69 RSRC 0.69 RCPY 0.69 RA
 
 # MIM unit side and unit counts
 set mim_unit 23.21
-array set CN {CFP 3 CFN 3 CCASF 3 CCPL 14 CS 5 CVREF 3}
+array set CN {CFP 3 CFN 3 CCASF 3 CCPL 16 CS 5 CVREF 3}
 
 # Signal strips contacted over a short length only (um)
 set short_nets {OUT}
@@ -849,7 +849,7 @@ foreach {name cols rows slots} {
     CFP 1 3 {{0 0} {0 1} {0 2}}
     CFN 1 3 {{0 0} {0 1} {0 2}}
     CCASF 1 3 {{0 0} {0 1} {0 2}}
-    CCPL 4 4 {{0 0} {1 0} {2 0} {3 0} {0 1} {1 1} {2 1} {3 1} {0 2} {1 2} {2 2} {3 2} {0 3} {1 3}}
+    CCPL 4 4 {{0 0} {1 0} {2 0} {3 0} {0 1} {1 1} {2 1} {3 1} {0 2} {1 2} {2 2} {3 2} {0 3} {1 3} {2 3} {3 3}}
     CS 2 3 {{0 0} {1 0} {0 1} {1 1} {0 2}}
     CVREF 1 3 {{0 0} {0 1} {0 2}}
 } {
