@@ -77,18 +77,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 -400 0 0 {name=CFN model=cap_mim_m3_1 W=2
 T {gate filter, three units} 3095 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -480 0 0 {name=MSTP W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {about 5 nA from the replica, long for low servo noise} 312 -452 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -140 0 1 {name=MSTD W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail reference} 288 -112 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 790 -140 0 0 {name=MST W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail, about 5 nA} 822 -112 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 1 {name=MSTD W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail reference} 288 -32 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 790 -60 0 0 {name=MST W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail, about 5 nA} 822 -32 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -480 0 0 {name=MSC W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror, long for low offset} 652 -452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -480 0 0 {name=MSD W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror} 992 -452 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -320 0 0 {name=MSA W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {servo pair, small against 7 pF on IN} 652 -292 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -320 0 0 {name=MSB W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {servo pair} 992 -292 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -240 0 0 {name=MSA W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {servo pair, small against 7 pF on IN} 652 -212 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -240 0 0 {name=MSB W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {servo pair} 992 -212 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=CS model=cap_mim_m3_1 W=23.21 L=23.21 MF=5 spiceprefix=X}
 T {servo pole, five units} 1315 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 160 -1180 0 0 {name=l1 sig_type=std_logic lab=VSS}
@@ -134,12 +134,12 @@ C {devices/lab_wire.sym} 3020 -520 0 0 {name=l40 sig_type=std_logic lab=NGF}
 C {devices/lab_pin.sym} 3220 -480 3 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3300 -560 1 0 {name=l42 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l43 sig_type=std_logic lab=PA}
-C {devices/lab_wire.sym} 300 -300 0 0 {name=l44 sig_type=std_logic lab=NB}
-C {devices/lab_wire.sym} 890 -240 0 0 {name=l45 sig_type=std_logic lab=TAIL}
+C {devices/lab_wire.sym} 300 -220 0 0 {name=l44 sig_type=std_logic lab=NB}
+C {devices/lab_wire.sym} 890 -160 0 0 {name=l45 sig_type=std_logic lab=TAIL}
 C {devices/lab_wire.sym} 780 -420 0 0 {name=l46 sig_type=std_logic lab=DSA}
-C {devices/lab_pin.sym} 900 -320 0 0 {name=l47 sig_type=std_logic lab=VRF}
-C {devices/lab_pin.sym} 740 -320 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -320 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 -240 0 0 {name=l47 sig_type=std_logic lab=VRF}
+C {devices/lab_pin.sym} 740 -240 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 -240 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1200 -380 0 0 {name=l50 sig_type=std_logic lab=VS}
 N 200 -1280 200 -1210 {lab=VDD}
 N 180 -1180 160 -1180 {lab=VSS}
@@ -290,41 +290,41 @@ N 640 -480 640 -510 {lab=VDD}
 N 980 -560 980 -510 {lab=VDD}
 N 980 -480 980 -510 {lab=VDD}
 N 260 -480 220 -480 {lab=PA}
-N 300 -450 300 -300 {lab=NB}
-N 300 -300 300 -200 {lab=NB}
-N 300 -200 300 -170 {lab=NB}
-N 300 -140 300 -110 {lab=VSS}
-N 300 -110 300 0 {lab=VSS}
-N 340 -140 380 -140 {lab=NB}
-N 380 -140 770 -140 {lab=NB}
-N 380 -140 380 -200 {lab=NB}
-N 380 -200 300 -200 {lab=NB}
-N 810 -140 810 -110 {lab=VSS}
-N 810 -110 810 0 {lab=VSS}
-N 810 -170 810 -240 {lab=TAIL}
-N 640 -290 640 -240 {lab=TAIL}
-N 640 -240 810 -240 {lab=TAIL}
-N 810 -240 890 -240 {lab=TAIL}
-N 890 -240 980 -240 {lab=TAIL}
-N 980 -240 980 -290 {lab=TAIL}
+N 300 -450 300 -220 {lab=NB}
+N 300 -220 300 -120 {lab=NB}
+N 300 -120 300 -90 {lab=NB}
+N 300 -60 300 -30 {lab=VSS}
+N 300 -30 300 0 {lab=VSS}
+N 340 -60 380 -60 {lab=NB}
+N 380 -60 770 -60 {lab=NB}
+N 380 -60 380 -120 {lab=NB}
+N 380 -120 300 -120 {lab=NB}
+N 810 -60 810 -30 {lab=VSS}
+N 810 -30 810 0 {lab=VSS}
+N 810 -90 810 -160 {lab=TAIL}
+N 640 -210 640 -160 {lab=TAIL}
+N 640 -160 810 -160 {lab=TAIL}
+N 810 -160 890 -160 {lab=TAIL}
+N 890 -160 980 -160 {lab=TAIL}
+N 980 -160 980 -210 {lab=TAIL}
 N 600 -480 600 -400 {lab=DSA}
 N 600 -400 640 -400 {lab=DSA}
 N 640 -450 640 -420 {lab=DSA}
 N 640 -420 640 -400 {lab=DSA}
-N 640 -400 640 -350 {lab=DSA}
+N 640 -400 640 -370 {lab=DSA}
 N 640 -420 780 -420 {lab=DSA}
 N 780 -420 940 -420 {lab=DSA}
 N 940 -420 940 -480 {lab=DSA}
 N 980 -450 980 -380 {lab=VS}
-N 980 -380 980 -350 {lab=VS}
+N 980 -380 980 -370 {lab=VS}
 N 0 -640 540 -640 {lab=IN}
 N 540 -640 1820 -640 {lab=IN}
 N 1820 -640 2900 -640 {lab=IN}
-N 540 -640 540 -320 {lab=IN}
-N 540 -320 600 -320 {lab=IN}
-N 940 -320 900 -320 {lab=VRF}
-N 640 -320 740 -320 {lab=VSS}
-N 980 -320 1080 -320 {lab=VSS}
+N 540 -640 540 -240 {lab=IN}
+N 540 -240 600 -240 {lab=IN}
+N 940 -240 900 -240 {lab=VRF}
+N 640 -240 740 -240 {lab=VSS}
+N 980 -240 1080 -240 {lab=VSS}
 N 980 -380 1200 -380 {lab=VS}
 N 1200 -380 1300 -380 {lab=VS}
 N 1300 -380 2120 -380 {lab=VS}
@@ -366,3 +366,19 @@ N 130 -300 130 -280 {lab=VSS}
 N 160 -320 200 -320 {lab=VRF}
 N 200 -320 200 -280 {lab=VRF}
 N 200 -220 200 0 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -340 0 0 {name=MSCA W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode, holds MSA's drain with MSB's} 652 -312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -340 0 0 {name=MSCB W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode, as MSCA} 992 -312 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 -340 0 0 {name=l92 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 740 -340 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 -340 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 640 -290 0 1 {name=l95 sig_type=std_logic lab=SA}
+C {devices/lab_wire.sym} 980 -290 0 1 {name=l96 sig_type=std_logic lab=SB}
+N 640 -310 640 -270 {lab=SA}
+N 980 -310 980 -270 {lab=SB}
+N 600 -340 560 -340 {lab=VS}
+N 640 -340 740 -340 {lab=VSS}
+N 980 -340 1080 -340 {lab=VSS}
+N 940 -340 940 -380 {lab=VS}
+N 940 -380 980 -380 {lab=VS}
