@@ -50,8 +50,11 @@ exists only to trim its operating point.
   the 1.1 kΩ RS), which takes about half of the input devices' current. The
   sink sets the amplifier's gain near 20 at tt, which the common-gate
   device's noise needs, and lets RL stay quiet.
-- The servo (MSA and MSB on a 5 nA tail, the mirror MSC and MSD) compares IN
-  with VREF_IN and drives the gate of MLS, with CS on that gate. The current
+- The servo (MSA and MSB on a 5 nA tail, the cascodes MSCA and MSCB, the
+  mirror MSC and MSD) compares IN with VREF_IN and drives the gate of MLS,
+  with CS on that gate. The cascodes hold both pair drains one VGS under VS,
+  which keeps the servo's systematic offset within 1.4 mV
+  (doc/failures/follower-servo-offset.rst). The current
   that MLS takes absorbs every mismatch between the replica, RL and the
   common-gate device's VGS, so VS moves between about 1.04 V and 1.40 V over the
   corners and stays clear of both rails. IN follows VRF within 3 dB up to
@@ -71,7 +74,7 @@ RTRIM) gave 172 e at ff_hot, and its load resistor RLOAD 101 e.
 Row ``in_level`` holds IN within 10 mV of VREF_IN over 30 samples at every
 corner. ``doc/records/follower-margins.txt`` (``make margins``) gives every
 device's saturation margin over the five corners and 30 samples on the
-schematic. The smallest, 61 mV, is MNREF's at ff_hot. The pseudo-resistor's
+schematic. The smallest, 62 mV, is MNREF's at ff_hot. The pseudo-resistor's
 two devices carry no DC current and sit at zero VDS, so they are marked
 apart.
 
@@ -227,8 +230,9 @@ Output resistance of the follower
 ---------------------------------
 
 The plan asks for more than 10 MΩ at OUT so that gain and Q do not move with
-the load. The uncascoded 40/2 µm source gives 11.1 MΩ at tt and 8.7 MΩ at ss,
-70 C, 1.71 V in the follower's block bench. Larger units raise it but add
+the load. The uncascoded 40/2 µm source at 4 µA gives 13.8 MΩ at tt and
+9.1 MΩ at ff, 70 C, 1.71 V in the follower's block bench (``make crossings``,
+schematic). Larger units raise it but add
 noise (doc/failures/follower-source-headroom.rst). The gain, peaking, tail and
 shaper-loop rows, which a low resistance would move, are met at every corner.
 

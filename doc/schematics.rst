@@ -32,9 +32,10 @@ diode-connected units on IB_FOL), its gate filter and the copy into NG are at
 the top left.
 
 The DC servo is drawn below IN on the left. VREF_IN enters through RVREF and
-CVREF as VRF, MSA and MSB compare IN with VRF over the tail MST, MSC and MSD
-mirror the result onto VS, and VS runs right to the gate of MLS, with CS to
-VSS. The servo therefore closes its loop around MCG through GATE, far below
+CVREF as VRF, MSA and MSB compare IN with VRF over the tail MST, the cascodes
+MSCA and MSCB stand above them, MSC and MSD mirror the result onto VS, and VS
+runs right to the gate of MLS, with CS to VSS. MSCA's gate is joined to VS by
+label. The servo therefore closes its loop around MCG through GATE, far below
 the amplifier's own band.
 
 Shaper
@@ -168,7 +169,7 @@ bias and control lines that cross the sheet:
    * - Cell
      - Nets joined by label
    * - divtail_follower
-     - PGF, IB_AMP, NG, PA, VRF, and VDD or VSS at device bodies
+     - PGF, IB_AMP, NG, PA, VRF, VS, and VDD or VSS at device bodies
    * - divtail_shaper
      - VR, VTCD, IB_SH, and VDD or VSS at device bodies
    * - divtail_bias
@@ -219,6 +220,6 @@ renamed from MPV to MPVD, because its NMOS unit carries the name MPV too.
 The follower was drawn again for its second pass from a reference netlist of
 the new circuit. Its sorted netlist matched the reference in every device,
 connection and value, apart from the nrd, nrs, sa, sb, sd, mult and m fields
-that xschem writes on every transistor line. RVREF, CVREF and the last size
-changes (MCG, MNRC) were then drawn into the sheet, and the netlist that
+that xschem writes on every transistor line. RVREF, CVREF, the servo's cascodes and
+the last size changes (MCG, MNRC, MSTP, CCPL) were then drawn into the sheet, and the netlist that
 ``make netlist`` writes from it is the one that the layout matches in LVS.

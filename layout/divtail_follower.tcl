@@ -3,11 +3,11 @@
 # Device sizes (um)
 # MREF covers MREFA and MREFB, MIN covers MINA and MINB, MINC covers MINCA and MINCB.
 array set W {MCG 40 MNRC 40 MSINK 40 MNREF 40 MSRC 40 MCPY 40 MREF 40 MIN 1440 MINC 1440
-    MAMPREF 14 MLS 400 MPR 0.42 MSTP 0.42 MSTD 1 MSA 8 MSC 8}
+    MAMPREF 14 MLS 400 MPR 0.42 MSTP 0.42 MSTD 1 MSA 8 MSC 8 MSCA 4}
 array set L {MCG 0.5 MNRC 0.5 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5
-    MAMPREF 0.5 MLS 0.5 MPR 1 MSTP 16 MSTD 8 MSA 4 MSC 8}
+    MAMPREF 0.5 MLS 0.5 MPR 1 MSTP 16 MSTD 8 MSA 4 MSC 8 MSCA 4}
 array set FW {MCG 10 MNRC 10 MSINK 10 MNREF 10 MSRC 10 MCPY 10 MREF 10 MIN 10 MINC 10
-    MAMPREF 7 MLS 10 MPR 0.42 MSTP 0.42 MSTD 1 MSA 4 MSC 4}
+    MAMPREF 7 MLS 10 MPR 0.42 MSTP 0.42 MSTD 1 MSA 4 MSC 4 MSCA 4}
 
 # Resistor lengths (um), series segments and widths
 array set RL {RSINK 222.1 RNREF 222.1 RREFA 235 RREFB 235 RSRC 235 RCPY 235
@@ -762,8 +762,9 @@ set sx [expr {$rl_x + 4.6}]
 set ny 38.5
 set nyt [expr {$ny + $FW(MSA)}]
 tapstrip srv VSS $sx $ny $FW(MSA) psd
-set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {DSA ~ DSA IN TAIL VRF VS VRF TAIL IN DSA ~ DSA} b]
+set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {SA ~ SA IN TAIL VRF SB VRF TAIL IN SA ~ SA} b]
 tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSA) psd
+set x_pairtap [expr {$x + 0.475}]
 set x [island srv [expr {$x + 0.95}] $ny $FW(MSTD) $L(MSTD) nfet {NB ~ VSS NB TAIL} b]
 tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSTD) psd
 set bus(IN,srv) [gatebus srv IN [expr {$ny - 0.9}]]
@@ -771,13 +772,42 @@ set bus(VRF) [gatebus srv VRF [expr {$ny - 1.5}]]
 set x_nbd [lindex [gatebus srv ~NB [expr {$ny - 0.9}]] 0]
 set bus(NB,srv) [list $x_nbd [lindex [gatebus srv NB [expr {$ny - 0.9}]] 1]]
 strap srv VSS $y_vssb
-set bus(DSA,srv) [strap srv DSA [expr {$nyt + 0.55}]]
+strap srv SA [expr {$nyt + 0.55}]
 strap srv TAIL [expr {$nyt + 1.15}]
-set bus(VS,srv) [strap srv VS [expr {$nyt + 1.75}]]
+strap srv SB [expr {$nyt + 1.75}]
+
+# Draw the cascodes over the pair, side by side with both sources to the
+# west. The MSCB source strip sits directly above the pair's SB strip and the
+# MSCA source above its SA strap, which lets both drop to those straps on
+# metal1.
+puts "servo: cascodes"
+set yc [expr {$nyt + 3.25}]
+set yct [expr {$yc + $FW(MSCA)}]
+set xcb [expr {[lindex [lsearch -inline -index 0 $strips(srv) SB] 1] - 0.145}]
+set xca [expr {$xcb - 0.95 - $L(MSCA) - 2 * 0.29}]
+tapstrip scas VSS [expr {$xca - 0.68}] $yc $FW(MSCA) psd
+foreach x0 [list $xca $xcb] items {{SA VS DSA} {SB VS VS}} {
+    set x [island scas $x0 $yc $FW(MSCA) $L(MSCA) nfetlvt $items b]
+    tapstrip scas VSS [expr {$x + 0.27}] $yc $FW(MSCA) psd
+}
+set bus(VSg,scas) [gatebus scas VS [expr {$yc - 0.9}]]
+strap scas SA [expr {$nyt + 0.55}]
+strap scas SB [expr {$nyt + 1.75}]
+set bus(DSA,scas) [strap scas DSA [expr {$yct + 1.15}]]
+set bus(VSd,scas) [strap scas VS [expr {$yct + 1.15}]]
+
+# Tie the cascode taps down to the pair's end taps
+set y_vssc [expr {$yct + 0.55}]
+strap scas VSS $y_vssc
+foreach xt [list [expr {$sx + 0.205}] $x_pairtap] {
+    vbar m1 $xt [expr {$nyt - 0.1}] $y_vssc 0.23
+    via1 $xt $y_vssc
+}
+hbar m2 [expr {$sx + 0.045}] [expr {$x_pairtap + 0.16}] $y_vssc 0.32
 
 # Draw the servo mirror and the tail's reference device in a supply well. The
 # mirror is split at its VS drain by a well tap, to keep every finger near one.
-set py 52.0
+set py 53.0
 set pyt [expr {$py + $FW(MSC)}]
 set x [expr {$sx - 0.27}]
 foreach items {{DSA ~ DSA DSA VDD DSA VS} {VS DSA VDD DSA DSA ~ DSA}} {
@@ -803,13 +833,14 @@ vbar m3 $x_pa [expr {$ya - 1.55}] [expr {$py - 1.5}] 0.3
 
 # Join DSA, VS and NB between the rows on metal3
 set x_dsa [expr {$sx - 2.0}]
-foreach y [list [expr {$nyt + 0.55}] [expr {$py - 0.9}] [expr {$pyt + 1.75}]] b [list $bus(DSA,srv) $bus(DSA,g) $bus(DSA,pm)] {
+foreach y [list [expr {$yct + 1.15}] [expr {$py - 0.9}] [expr {$pyt + 1.75}]] b [list $bus(DSA,scas) $bus(DSA,g) $bus(DSA,pm)] {
     hbar m2 $x_dsa [lindex $b 0] $y 0.32
     via2 $x_dsa $y
 }
-vbar m3 $x_dsa [expr {$nyt + 0.55}] [expr {$pyt + 1.75}] 0.3
+vbar m3 $x_dsa [expr {$yct + 1.15}] [expr {$pyt + 1.75}] 0.3
 set x_vs [expr {$sx + 32.0}]
-foreach y [list [expr {$my - 0.9}] [expr {$nyt + 1.75}] [expr {$pyt + 1.15}]] b [list $bus(VS,mls) $bus(VS,srv) $bus(VS,pm)] {
+foreach y [list [expr {$my - 0.9}] [expr {$yc - 0.9}] [expr {$yct + 1.15}] [expr {$pyt + 1.15}]] \
+        b [list $bus(VS,mls) $bus(VSg,scas) $bus(VSd,scas) $bus(VS,pm)] {
     hbar m2 [lindex $b 1] $x_vs $y 0.32
     via2 $x_vs $y
 }

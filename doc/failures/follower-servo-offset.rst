@@ -15,8 +15,13 @@ one.
   could serve only a native sink at GATE, which cost noise
   (doc/failures/follower-sink-gain.rst).
 
-The present servo uses an lvt NMOS pair of 8/4 um and a PMOS mirror of 8/8 um.
-Its systematic offset is -4.1 to -0.3 mV over the corners, and row
-``in_level`` holds it within 10 mV over the samples. The pair's area also
+An lvt NMOS pair of 8/4 um with a PMOS mirror of 8/8 um then gave -4.1 to
+-0.3 mV over the corners on the schematic, and -9.3 mV in one of 30 samples
+at ff_cold with the core extracted. The pair's drains sat up to 0.55 V apart
+(DSA near VDD less one PMOS VSG, VS as low as 1.04 V), and the pair carried
+4 % more current on the VS side. Neither a longer pair nor a longer mirror
+helped. The present servo cascodes the pair: MSCA (gate on VS) sits over MSA
+and the diode MSCB over MSB, so both drains sit one VGS under VS. The
+systematic offset is now -1.4 to -0.1 mV over the corners on the schematic. The pair's area also
 loads IN: at 40 um2 of gate it cost 17 e at ff_hot against 4 um2, so 32 um2 is
 the compromise.

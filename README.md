@@ -91,7 +91,7 @@ While you design, run one bench at one corner:
     make netlist layout
     signoff sim signoff/divtail.toml delta --corner tt
 
-`make crossings` runs each block's own bench at the crossings of the specification's ranges and writes `doc/crossings.rst`. It is not part of the tests.
+`make crossings` runs each block's own bench and the channel's noise bench at the crossings of the specification's ranges and writes `doc/crossings.rst`. `make margins` runs the channel's operating point on the schematic at every corner with 30 fixed-seed mismatch samples and writes every follower device's saturation margin to `doc/records/follower-margins.txt`. Neither is part of the tests.
 
 `make plots` draws the datasheet's plots into `doc/plots/` from the run folders that the last `make signoff` left under `build/signoff/divtail/spec`, and renders the drawn core from `build/layout/` with `$PYTHON_EXE`, which must have the klayout module. To plot `signoff sim` runs instead, set `PLOT_RUNS` to their `spec` folders (the first folder that holds a bench's corner is used). `make datasheet` writes the datasheet's two generated tables from a finished sign-off run (`DATASHEET_RUN`, named by `DATASHEET_TEXT`). None of these is part of the tests.
 
@@ -124,11 +124,11 @@ Bench `model` of the sign-off fits the parameters on the transistors at each cor
 | `cells/` | the six leaf cells, xschem schematics |
 | `layout/` | the Magic scripts that draw the follower and the shaper, and their shared drawing primitives |
 | `spice/divtail_channel.spice` | the channel above the cells, with estimated wire loads |
-| `benches/` | the channel's ngspice benches, their fixture and the loop bench's script, and the model's pulse and pile-up benches |
+| `benches/` | the channel's ngspice benches (the supply-rejection bench `psrr` among them), their fixture and the loop bench's script, and the model's pulse and pile-up benches |
 | `model/` | the real-number model |
 | `benches/blocks/` | each block's own short bench, run outside sign-off |
 | `divtail/enc.py` | the ENC estimator |
-| `scripts/` | the crossing runs, the sorted-netlist comparison, the shaper-zero runs, the pile-up runs, the datasheet's results table and its plots |
+| `scripts/` | the crossing runs, the follower's margin record, the sorted-netlist comparison, the shaper-zero runs, the pile-up runs, the datasheet's results table and its plots, and the run pool and kit headers that they share |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the estimator's pytest cases, the model's Icarus checks and the planted faults |
-| `doc/` | the datasheet and its plots (`doc/plots/`), the pile-up records, the design review, the design decisions, the crossing table, the notes on design failures and the records of the 20 µA attempts |
+| `doc/` | the datasheet and its plots (`doc/plots/`), the pile-up records, the design review, the design decisions, the crossing table, the notes on design failures, the records of the 20 µA and supply-rejection attempts, and the follower's margin record |
