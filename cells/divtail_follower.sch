@@ -31,9 +31,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1140 0 1 {name=MAMPREF W=14 L=0.5 nf=1 
 T {replica of MINA and MINB at 10 uA} 1368 -1112 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -960 0 0 {name=RAMPCAS L=31 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {cascode gate drop} 1395 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1120 3 0 {name=MPR1 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1120 3 0 {name=MPR1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {pseudo-resistor, holds G1 at PA} 1500 -1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1120 1 1 {name=MPR2 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1120 1 1 {name=MPR2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {own well on G1} 1700 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1140 0 0 {name=MINA W=720 L=0.5 nf=72 ad=104.4 as=104.4 pd=740.88 ps=740.88 nrd=0.0004028 nrs=0.0004028 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {input device, half of 1440 um, 0.9 mA in all} 1992 -1112 0 0 0.2 0.2 {}

@@ -70,8 +70,11 @@ output pin drives 1 kΩ in parallel with 5 pF to VSS. Tie VTCD to VDD for
 normal operation. Tie it to VSS only to disable tail cancellation, for
 example to see the detector's uncancelled tail.
 
-Every row of the sign-off is judged at the four corners below. Resistors and
-capacitors follow the process corner.
+Every row of the sign-off is judged at the five corners below. Resistors and
+capacitors follow the process corner, except at ff_hot, where a fast process
+meets a low supply, a high temperature and low resistors and capacitors.
+ff_hot is the noise corner, because low poly resistance raises the 4kT/R of
+every degenerated source.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +103,11 @@ capacitors follow the process corner.
      - ff
      - 1.89 V
      - 0 °C
+     - low
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 70 °C
      - low
 
 Transfer function

@@ -43,8 +43,10 @@ exists only to trim its operating point.
   Their gate G1 is coupled to IN by CCPL (14 units) and rests at PA, the gate
   of the replica MAMPREF, through the pseudo-resistor MPR1 and MPR2. The
   pseudo-resistor passes no DC current, so G1 sits at PA exactly, and its
-  resistance of many GΩ adds about 10 e. It replaced the 1.8 MΩ RBIAS, which
-  gave 137 e at ff_hot. MAMPREF carries the 10 µA of IB_AMP, so MINA and MINB
+  two 1/0.5 µm devices add 28 e at ff_hot. It replaced the 1.8 MΩ RBIAS,
+  which gave 137 e. Devices of 0.42/1 µm added only 9 e, but their
+  resistance left G1 so weakly tied that the channel's operating point did not
+  converge in one mismatch sample at ss_hot with the core extracted. MAMPREF carries the 10 µA of IB_AMP, so MINA and MINB
   carry about 0.9 mA.
 - GATE is loaded by RL (3 kΩ) and the degenerated sink MLS (400/0.5 µm on
   the 1.1 kΩ RS), which takes about half of the input devices' current. The
@@ -67,8 +69,8 @@ exists only to trim its operating point.
   ff_hot from 875 e to 847 e on the schematic.
 
 On the schematic at ff_hot the loop's own parts (the servo with its bias and
-filter, the pseudo-resistor and CS) add 43 e. MLS and RS add 142 e and RL
-94 e, as the load that sets the amplifier's gain. The old trim path (MTRIM,
+filter, the pseudo-resistor and CS) add 46 e. MLS and RS add 141 e and RL
+93 e, as the load that sets the amplifier's gain. The old trim path (MTRIM,
 RTRIM) gave 172 e at ff_hot, and its load resistor RLOAD 101 e.
 
 Row ``in_level`` holds IN within 10 mV of VREF_IN over 30 samples at every
@@ -112,9 +114,9 @@ ENC by device at ss_hot and ff_hot
 
 The split below comes from the noise bench's summary at 5 pF on the schematic
 netlists, each device's share summed as power within a group. Before is the
-follower of the first pass with its bias cell, after is the present follower
-with its 10 nA servo tail. Both were run outside the sign-off, with the kit's
-corner files included as scripts/crossings.tcl includes them.
+follower of the first pass with its bias cell, after is the present one. Both
+were run outside the sign-off, with the kit's corner files included as
+scripts/crossings.tcl includes them.
 
 .. list-table::
    :header-rows: 1
@@ -136,39 +138,39 @@ corner files included as scripts/crossings.tcl includes them.
      - 359
    * - common-gate device MCG
      - 276
-     - 221
+     - 219
      - 360
-     - 324
+     - 321
    * - input devices (MIN, or MINA and MINB)
      - 336
-     - 342
+     - 338
      - 419
-     - 412
+     - 406
    * - cascodes (MINC, or MINCA and MINCB)
      - 24
-     - 24
+     - 23
      - 48
      - 42
    * - GATE load (RLOAD, or RL, MLS and RS)
      - 66
-     - 120
+     - 119
      - 101
-     - 171
+     - 168
    * - trim path (MTRIM, RTRIM)
      - 113
      - 0
      - 172
      - 0
-   * - G1 bias (RBIAS, or the pseudo-resistor)
+   * - G1 bias (RBIAS, or MPR1 and MPR2)
      - 135
-     - 0
+     - 3
      - 137
-     - 10
+     - 28
    * - DC servo and its reference filter
      - 78
-     - 65
+     - 37
      - 118
-     - 63
+     - 37
    * - rest of the follower
      - 37
      - 49
@@ -176,12 +178,12 @@ corner files included as scripts/crossings.tcl includes them.
      - 54
    * - shaper
      - 305
-     - 305
+     - 304
      - 302
      - 303
    * - bias cell
      - 121
-     - 124
+     - 123
      - 121
      - 124
    * - gain stage
@@ -196,13 +198,12 @@ corner files included as scripts/crossings.tcl includes them.
      - 47
    * - all devices
      - 851
-     - 777
+     - 773
      - 915
-     - 839
+     - 833
 
-Halving the servo's tail to 5 nA then took the servo's share at ff_hot from
-63 e to 42 e and the total to 837 e. The cuts of the trim path and of RBIAS,
-and the 4 µA bias, carry most of the gain. The extracted figures at every
+The cuts of the trim path and of RBIAS, the 4 µA bias and the shorter
+common-gate device carry most of the gain. The extracted figures at every
 corner are those of row ``enc`` in the README.
 
 Level of N4
