@@ -1,0 +1,15 @@
+Follower operating point
+========================
+
+In the first whole sign-off of the present follower, one of 30 mismatch
+samples at ss_hot put IN 368 mV above VREF_IN and N4 at 1.023 V in bench
+``tcd``. The operating point had not converged: gmin stepping and source
+stepping both failed under the sign-off's HSPICE compatibility mode, and
+ngspice fell back to a transient operating point, which left G1 where the
+ramp had put it. The same deck converged on the schematic and without that
+mode.
+
+The pseudo-resistor's two 0.42/1 um devices tied G1 to PA through a
+resistance so large that gmin stepping could not resolve it. They are now
+1/0.5 um, which converges in every sample at ss_hot with the core extracted
+and adds 28 e at ff_hot instead of 9 e.
