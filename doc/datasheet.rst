@@ -27,7 +27,7 @@ and a slow Gm-C integrator holds the output offset near zero.
                                        VTCD disables the zero  └── integrator ◄┘  (senses OUTP−OUTN)
 
 Unless a figure says otherwise, it comes from the sign-off run of
-``make test`` on a clean clone at commit 988b769, called the clean-clone run
+``make test`` on a clean clone at commit 95c5aa0, called the clean-clone run
 below. In that run the drawn core (``divtail_follower`` and
 ``divtail_shaper``) was simulated from its extracted layout with
 capacitance only, and the other four cells from their schematics with
@@ -48,7 +48,7 @@ Pins
      - 1.71 to 1.89 V
    * - IN
      - input
-     - detector current, DC held at VREF_IN (about 0.55 V)
+     - detector current, DC held at VREF_IN (about 0.57 V) within 10 mV
    * - IOUTP, IOUTN
      - output
      - differential output current into 1 kΩ ∥ 5 pF to VSS on each pin
@@ -161,22 +161,22 @@ each corner. At tt the clean-clone run (core extracted) gives:
    * - Parameter
      - Value at tt
    * - τin, follower input time constant, from the −3 dB frequency
-     - 2.21 ns
+     - 2.59 ns
    * - τs
-     - 36.1 ns
+     - 36.2 ns
    * - Q
-     - 0.523
+     - 0.527
    * - τtc
      - 211 ns
    * - g3 (1/R3)
-     - 3.66 µS
+     - 3.64 µS
    * - gm4·Rtc
-     - 2.36
+     - 2.37
    * - C4, all capacitance at N4
-     - 75.8 fF
+     - 76.5 fF
 
 Bench ``model`` fits Rm, τin, τs, Q, τtc, τg and A at each corner for the
-model (below). Its τin (3.86 ns at tt) is longer than the 2.21 ns above,
+model (below). Its τin (4.15 ns at tt) is longer than the 2.59 ns above,
 because ``loops`` takes τin from the follower's −3 dB frequency and the
 model keeps the follower's phase at 2 MHz, which holds its delay.
 
@@ -197,7 +197,7 @@ follower's gain times the shaper's DC transimpedance.
 
 .. include:: datasheet_model.rst
 
-τtc spans 160 to 271 ns over the corners. Because VR is not an AC ground,
+τtc spans 159 to 270 ns over the corners. Because VR is not an AC ground,
 the zero depends on the VR node's bias as well as on C3, R3 and Rtc
 (doc/failures/shaper-zero-vr-node.rst). The tail rows are met at every
 corner with it.
@@ -217,7 +217,7 @@ the same netlists at the same corner. No row in this run comes from the
 schematic of the follower or the shaper.
 
 The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4
-rows with samples take 30 at each corner. For those rows each corner shows
+rows and row ``in_level`` take 30 at each corner. For those rows each corner shows
 its worst sample and that sample's number. ENC figures are estimates from
 ``.noise``, and a stretch row gates nothing.
 
@@ -225,7 +225,7 @@ its worst sample and that sample's number. ENC figures are estimates from
 
 .. image:: plots/delta.png
 
-Differential output for a delta charge at the four corners, bench ``delta``, core extracted.
+Differential output for a delta charge at the five corners, bench ``delta``, core extracted.
 
 .. image:: plots/tail.png
 
@@ -238,11 +238,63 @@ Output noise density at 5 pF and ENC against detector capacitance, bench ``noise
 The plots come from the sign-off run folders that ``make plots`` reads, so
 they can come from a later run than the table.
 
+Input and supply
+----------------
+
+The follower holds IN at VREF_IN by construction. A servo compares IN with
+VREF_IN, filtered by RVREF and CVREF, and steers the degenerated sink MLS at
+the amplifier's output GATE, while the input devices' gate G1 is coupled to
+IN and rests at the replica's gate through a pseudo-resistor. In the
+clean-clone run IN stays within 4.9 mV of VREF_IN over 30 samples at every
+corner (row ``in_level``), and every device that carries current keeps at
+least 62 mV of saturation margin over the corners and samples on the
+schematic (``doc/records/follower-margins.txt``).
+
+The input devices' sources are on VDD, so IN follows the supply. Bench
+``psrr`` puts 1 V AC on VDD, with the detector on VSS, and prints IN's largest
+response from 100 kHz to 20 MHz, the differential output's largest response
+over the same band, and the input charge that a 1 mV step on VDD is worth at
+the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IN over VDD
+     - Output over VDD
+     - 1 mV step on VDD
+   * - tt
+     - -0.36 dB
+     - 45.6 dB
+     - 32,271 e
+   * - ss_cold
+     - -0.30 dB
+     - 44.4 dB
+     - 32,877 e
+   * - ss_hot
+     - -0.32 dB
+     - 43.2 dB
+     - 33,134 e
+   * - ff_cold
+     - -0.43 dB
+     - 47.1 dB
+     - 31,964 e
+   * - ff_hot
+     - -0.48 dB
+     - 45.8 dB
+     - 31,827 e
+
+A millivolt of supply step is therefore worth more than the 25,000 e test
+charge, so the supply must be kept quiet in the detector's bandwidth. A local
+rail and a PMOS pair with a VSS-referred second gate were tried, and none met
+both the rejection row and the 900 e limit (``doc/decisions.rst``, "Supply
+rejection against the 900 e limit").
+
 Unmet figures
 -------------
 
-The sign-off prints the four figures below as unmet, and
-``signoff/pending`` lists each of them with its reason.
+The sign-off prints the items below as unmet, and ``signoff/pending``
+lists each of them with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +305,7 @@ The sign-off prints the four figures below as unmet, and
      - Required
      - Reason
    * - Input bias (row ``input_bias``)
-     - 4.99 µA at tt, 4.96 to 5.02 µA over the corners
+     - 4.02 µA at tt, 3.99 to 4.05 µA over the corners
      - about 20 µA (16 to 24 µA)
      - The specification's 900 e limit binds. A degenerated source adds a
        noise current of about 4kT·I/V, and at 20 µA the follower's sink and
@@ -261,37 +313,38 @@ The sign-off prints the four figures below as unmet, and
        20 µA gave 1,525, 1,496 and 1,957 e rms at ss_hot on the schematic
        (``doc/records/input-bias-20ua-1.txt`` to ``-3.txt``), so the row is
        out of reach and printed as unmet.
+   * - IN's response to VDD (row ``in_supply_rejection``)
+     - -0.30 dB at ss_cold, -0.48 to -0.30 dB over the corners
+     - at most -20 dB from 100 kHz to 20 MHz
+     - The input devices' sources are on VDD. Referring IN to VSS needs a
+       device with about their transconductance, and its noise adds to
+       theirs. Three attempts reached -16.9 to -22.3 dB at 954 to 1,021 e
+       at tt (``doc/records/supply-rejection-1.txt`` to ``-3.txt``), so the
+       row is out of reach and printed as unmet.
    * - N4 with VTCD at VSS over mismatch (row ``tcd_n4_level_samples``)
-     - 0.896 V at ff_cold, sample 13, and 0.896 to 0.995 V over all samples
+     - 0.898 V at ff_hot, sample 13, and 0.898 to 0.994 V over all samples
      - 0.90 to 1.00 V
      - With VTCD at VSS only R3 holds N4, so the follower's net output
-       current moves it by up to 22 mV. The nominal corners stay inside the
-       window (row ``tcd_n4_level``, 0.921 to 0.983 V).
-   * - ENC aim
-     - 869 e rms at ss_hot
-     - 800 e rms aimed at, 900 e limit met
-     - The follower gives 786 e of it, mostly from its sink and source
-       resistors. The shaper adds 307 e, the gain stage 153 e and the bias
-       cell 123 e (the noise bench's shares at ss_hot).
+       current moves it. The nominal corners stay inside the window (row
+       ``tcd_n4_level``, 0.921 to 0.982 V). The shaper's second pass adds a
+       slow loop that holds N4 in this mode.
    * - Planted fault ``shaper_rtc_half`` and its model entry
        ``shaper_rtc_half_model``
-     - not caught, with Rtc halved in the clean-clone run the residue is
-       1.04 to 6.22 % on the transistors and 2.55 to 6.87 % on the model
+     - not caught
      - rows ``tail_residue`` and ``model_tail_residue`` must fail
-     - Halving Rtc hardly moves the zero (215.6 ns against 211.1 ns at tt),
-       because Rtc returns to the VR node, which is not an AC ground near
-       the zero, so the residue stays under the 15 % limit
-       (``doc/failures/shaper-rtc-fault-residue.rst``). Both entries stay
-       as listed misses.
+     - Halving Rtc hardly moves the zero, because Rtc returns to the VR
+       node, which is not an AC ground near the zero, so the residue stays
+       under the 15 % limit (``doc/failures/shaper-rtc-fault-residue.rst``).
+       Both entries stay as listed misses until the shaper's second pass.
 
-The stretch row ``enc_stretch`` is also missed, at 869 e rms against 600 e,
+The stretch row ``enc_stretch`` is also missed, at 851 e rms against 600 e,
 and is not expected at 1.8 V.
 
 Power
 -----
 
-The idle channel draws 1.745 mA at tt in the clean-clone run (row
-``supply_current``), which is 3.14 mW at 1.8 V. The specification sets the
+The idle channel draws 1.710 mA at tt in the clean-clone run (row
+``supply_current``), which is 3.08 mW at 1.8 V. The specification sets the
 limit of 2.0 mA at the typical corner alone, so no other corner is measured.
 
 The split by block below comes from each block's own bench at tt with its
@@ -306,7 +359,7 @@ figure.
    * - Block
      - Supply current at tt
    * - Follower
-     - 936 µA
+     - 897 µA
    * - Buffer
      - 572 µA
    * - Gain stage
@@ -318,19 +371,19 @@ figure.
    * - Integrator
      - 0.7 µA
 
-Most of the follower's current is the 900 µA of its regulating amplifier,
+Most of the follower's current is the 0.9 mA of its regulating amplifier,
 which keeps the input fast and its noise low.
 
 Drawn core
 ----------
 
 The follower and the shaper are drawn by the Magic scripts in ``layout/``.
-The follower is 243 × 218 µm and the shaper 66 × 61 µm. In the clean-clone
+The follower is 250 × 169 µm and the shaper 66 × 61 µm. In the clean-clone
 run of ``signoff/divtail_core.toml`` both cells are DRC clean in Magic and
-KLayout and match their schematics in LVS (38 devices and 7 ports for the
+KLayout and match their schematics in LVS (44 devices and 7 ports for the
 follower, 26 devices and 5 ports for the shaper). Extraction is capacitance
-only and gives 3,946 fF of wiring in the follower and 335 fF in the shaper.
-With the core extracted, the tail residue at N4 is 1.08 to 4.79 % over the
+only and gives 3,709 fF of wiring in the follower and 335 fF in the shaper.
+With the core extracted, the tail residue at N4 is 1.15 to 4.85 % over the
 corners (row ``core_tail_residue``, worst at ss_cold).
 
 .. image:: plots/layout.png

@@ -29,7 +29,9 @@ ENC aim
 -------
 
 Row ``enc_aim`` holds ENC at 855 e, 5 % inside the specification's limit, at
-every corner. ff_hot is the noise corner, because low poly resistance raises
+every corner. The clean-clone run gives 851 e at ff_hot with the core
+extracted, against 833 e on the schematic in the run behind the table
+below, and 681 to 793 e at the other corners. ff_hot is the noise corner, because low poly resistance raises
 the 4kT/R of every degenerated source. The stretch row of 600 e is not
 expected at 1.8 V.
 
@@ -214,14 +216,15 @@ its drop above it and the gain stage's NMOS pair needs about 0.9 V of common
 mode below it. N4 rests at the shaper's reference VR, which is a diode-
 connected NMOS with RTRIM (16 µm) in series, so it follows the gain stage's
 threshold over the corners. Over 30 fixed-seed mismatch samples at each
-corner, the sign-off run with the core extracted gives 0.913 V at the lowest
-(ff_cold) and 0.985 V at the highest (ss_hot) (row ``n4_level``).
+of the five corners, the clean-clone run with the core extracted gives
+0.910 V at the lowest (ff_hot) and 0.984 V at the highest (ss_hot) (row
+``n4_level``).
 
 With VTCD at VSS only R3 holds N4, so the follower's net output current
 moves it about twice as far as with the gm4 loop on, which holds N4 within a
 few millivolts of VR. Over the same samples with the core extracted, N4 then
-spans 0.896 V (ff_cold) to 0.995 V (ss_hot), so one sample falls 4 mV under
-the window (row ``tcd_n4_level_samples``, listed in
+spans 0.898 V (ff_hot) to 0.994 V (ss_hot), so two samples fall up to 1.6 mV
+under the window (row ``tcd_n4_level_samples``, listed in
 signoff/pending). The nominal corners
 stay inside it (row ``tcd_n4_level``). The switch that ties X to VR was an
 NMOS that did not conduct at ss, 0 C, and is now a low-threshold PMOS

@@ -21,8 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from divtail import enc  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green", "ff_hot": "tab:orange"}
 NOMINAL_PF = 5
 CHARGE_START = 300e-9
 SIGNOFF_SOURCE = "sign-off bench {}, schematic cells with the extracted follower and shaper"
