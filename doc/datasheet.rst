@@ -442,8 +442,8 @@ at one corner, use:
    signoff sim signoff/divtail.toml model --corner tt
 
 The run leaves the fitted parameters in ``model_params.txt`` in its folder.
-The model's peak comes 3.6 to 4.5 ns before the transistors' at every
-corner, although its amplitude agrees within 2 %. The gain stage and buffer
+In the clean-clone run the model's peak comes 3.6 to 5.5 ns before the
+transistors' at every corner, although its amplitude agrees within 2.7 %. The gain stage and buffer
 show a second pole near 2.5 ns, and the shaper's impedance departs from its
 second-order form by up to 9 % between 3 and 10 MHz, and H(s) has no place
 for either. Those two figures come from one run of the model bench's deck

@@ -285,7 +285,8 @@ The least-squares fit matches the impedance better
 (within 6 % against 9 %), but it puts the zero at 191 ns and leaves the
 model's delta peak 3 to 5 % under the transistors', against 0.7 % for the
 admittance fit. The admittance fit was kept, because it keeps Rm and the
-zero as the network sets them and gives 0.30 to 1.60 % over the corners. Its
-peak comes 3.6 to 4.5 ns early at every corner, because the gain stage's
+zero as the network sets them and gave 0.30 to 1.60 % over the four corners
+of that time (0.25 to 2.73 % over the five corners in the clean-clone run at
+95c5aa0). Its peak comes 3.6 to 5.5 ns early at every corner in that run, because the gain stage's
 second pole near 2.5 ns and the shaper's own departure from second order have
 no place in H(s).

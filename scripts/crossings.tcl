@@ -434,6 +434,22 @@ proc cell_text {result name} {
     return [format %.4g [dict get $result figures $name]]
 }
 
+# Return the rows of a bench's figure table, one column for each crossing
+proc figure_table {bench figures crossings} {
+    global runs
+    set rows [list ".. list-table::" "   :header-rows: 1" "" "   * - Figure"]
+    foreach crossing $crossings {
+        lappend rows "     - $crossing"
+    }
+    foreach name $figures {
+        lappend rows "   * - ``$name``"
+        foreach crossing $crossings {
+            lappend rows "     - [cell_text [dict get $runs [list $crossing $bench] result] $name]"
+        }
+    }
+    return $rows
+}
+
 proc figure_value {bench crossing name} {
     global runs
     set result [dict get $runs [list $crossing $bench] result]
@@ -577,16 +593,7 @@ proc write_doc {path} {
         set title "[string toupper [string index $bench 0]][string range $bench 1 end]"
         lappend text $title [string repeat "-" [string length $title]] ""
         lappend text "Bench ``benches/blocks/$bench.sp``, cell ``divtail_$bench``." ""
-        lappend text ".. list-table::" "   :header-rows: 1" "" "   * - Figure"
-        foreach name $names {
-            lappend text "     - $name"
-        }
-        foreach name [dict get $info names] {
-            lappend text "   * - ``$name``"
-            foreach crossing $names {
-                lappend text "     - [cell_text [dict get $runs [list $crossing $bench] result] $name]"
-            }
-        }
+        lappend text {*}[figure_table $bench [dict get $info names] $names]
         if {[llength [dict get $info names]] == 0} {
             lappend text "   * - no figure"
             foreach crossing $names {
@@ -616,16 +623,7 @@ proc write_doc {path} {
         set info [dict get $bench_info $bench]
         lappend text "Channel noise" "-------------" ""
         lappend text {*}[wrap "Bench ``[dict get $info deck]`` runs the whole channel. Its ENC step ``[dict get $info post]`` then reads the pulses and noise spectra in the run's folder, as it does under signoff. ``enc_e`` is the ENC at 5 pF, the figure that the specification limits, and ``enc_slope_e_per_pf`` is the steepest rise of ENC between neighbouring detector capacitances. Note that these runs use the schematic netlists of every cell, the follower and the shaper included, because the extracted core is only simulated inside signoff."] ""
-        lappend text ".. list-table::" "   :header-rows: 1" "" "   * - Figure"
-        foreach name $names {
-            lappend text "     - $name"
-        }
-        foreach name [dict get $info names] {
-            lappend text "   * - ``$name``"
-            foreach crossing $names {
-                lappend text "     - [cell_text [dict get $runs [list $crossing $bench] result] $name]"
-            }
-        }
+        lappend text {*}[figure_table $bench [dict get $info names] $names]
         lappend text ""
     }
 

@@ -124,7 +124,7 @@ The parameters are real and in SI units: `A`, `RM_OHM`, `TAU_IN_S`, `TAU_S_S`, `
         model/divtail_channel.sv benches/model_tb.sv
     vvp -n build/model_tb.vvp
 
-Bench `model` of the sign-off fits the parameters on the transistors at each corner (core extracted), writes them to `model_params.txt` in its run folder, and runs the model's delta and tail responses beside the transistors' delta response. Its `peak_error_pct` is row model_agreement. The model's amplitude agrees within 1.6 %, but its peak comes 3.6 to 4.5 ns before the transistors', because the gain stage's second pole and the shaper's departure from its second-order form have no place in H(s) (`doc/datasheet.rst`).
+Bench `model` of the sign-off fits the parameters on the transistors at each corner (core extracted), writes them to `model_params.txt` in its run folder, and runs the model's delta and tail responses beside the transistors' delta response. Its `peak_error_pct` is row model_agreement. In the clean-clone run the model's amplitude agrees within 2.7 %, but its peak comes 3.6 to 5.5 ns before the transistors', because the gain stage's second pole and the shaper's departure from its second-order form have no place in H(s) (`doc/datasheet.rst`).
 
 `make model-check` compares the model's step response with its closed form for real shaper poles, complex ones and cancellation off, and runs its reset test. `make pileup` runs bench `model` at tt for the parameters, runs the model on Poisson pulse trains from 10 kHz to 10 MHz, and writes `doc/pileup.rst` and its plot. It is not part of the tests.
 
