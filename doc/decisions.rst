@@ -82,6 +82,98 @@ schematic. The smallest, 62 mV, is MNREF's at ff_hot. The pseudo-resistor's
 two devices carry no DC current and sit at zero VDS, so they are marked
 apart.
 
+ENC levers at ff_hot
+--------------------
+
+The first cut of the present amplifier left ENC within 5 % of the limit at
+ff_hot, so the follower's bias and the amplifier's input were tried as
+levers, one at a time and each on the one before it. Each row is one run of
+the noise bench at ff_hot on the schematic outside the sign-off, with its
+largest device shares in e rms (the two input devices summed as power).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ENC (e)
+     - Input devices
+     - MCG
+     - RSINK
+     - RSRC
+     - Outcome
+   * - First cut of the present amplifier, 5 µA bias, CCPL of 9 units
+     - 902
+     - 437
+     - 370
+     - 374
+     - 340
+     - superseded
+   * - Bias 4 µA, resistors made longer
+     - 884
+     - 433
+     - 398
+     - 338
+     - 312
+     - kept
+   * - Input devices at 1.14 mA
+     - 915
+     - 401
+     - 483
+     - 342
+     - 319
+     - not kept, MLS left saturation at ff_hot
+   * - Input devices of 2160 µm
+     - 901
+     - 448
+     - 411
+     - 339
+     - 313
+     - not kept, more gate capacitance
+   * - CCPL of 14 units
+     - 863
+     - 411
+     - 383
+     - 338
+     - 311
+     - kept
+   * - Source drop 0.48 V
+     - 856
+     - 411
+     - 383
+     - 338
+     - 295
+     - kept at 0.45 V, for MSRC's and MCPY's margins
+   * - MCG and MNRC of 40/0.5 µm
+     - 847
+     - 412
+     - 324
+     - 338
+     - 301
+     - kept
+   * - RL 13 µm and RS 3.6 µm, for more gain
+     - 837
+     - 418
+     - 299
+     - 336
+     - 298
+     - not kept, follower loop margin 61° at ss_cold
+   * - RVREF and CVREF on the servo's reference
+     - 829
+     - 418
+     - 299
+     - 336
+     - 298
+     - kept
+   * - Present follower (RL 11 µm, RS 4 µm, CCPL of 16 units, cascoded servo)
+     - 833
+     - 406
+     - 321
+     - 338
+     - 301
+     - the sign-off's netlist
+
+The extracted core adds about 18 e at ff_hot (851 e in the clean-clone run).
+
 Supply rejection against the 900 e limit
 ----------------------------------------
 
