@@ -13,3 +13,9 @@ The pseudo-resistor's two 0.42/1 um devices tied G1 to PA through a
 resistance so large that gmin stepping could not resolve it. They are now
 1/0.5 um, which converges in every sample at ss_hot with the core extracted
 and adds 28 e at ff_hot instead of 9 e.
+
+A first pseudo-resistor, with both devices' wells on the input devices' own
+rail, did not conduct at all with G1 far from its bias, so the operating
+point left G1 near the supply and IN 0.56 V low. Each device now sits in a
+well of its own source, so that one of them conducts as a diode when G1 is
+far from PA.
