@@ -4,9 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts process_pool.tcl]
 source [file join $root scripts kit_models.tcl]
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
-set combined [file join $pdk_root $pdk libs.tech combined]
+set combined [kit_combined_dir]
 set out_dir [file join $root build crossings]
 set doc_path [file join $root doc crossings.rst]
 

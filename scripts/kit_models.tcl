@@ -1,5 +1,13 @@
 # Kit model headers for decks run outside the sign-off
 
+# Return the kit's combined model folder, from PDK_ROOT and PDK
+proc kit_combined_dir {} {
+    global env
+    set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    return [file join $pdk_root $pdk libs.tech combined]
+}
+
 # Return the .param and .include lines of one process and R/C corner
 # switch turns the mismatch draw on (1) or off (0). The rescap files name the
 # nominal corner typical.
