@@ -79,9 +79,9 @@ The follower runs at 4 µA, not at the 20 µA that the specification names, beca
 
 Its regulating amplifier holds IN at VREF_IN by construction. The input devices MINA and MINB have their sources on VDD, their gate G1 is coupled to IN by CCPL and rests at the gate of the replica MAMPREF through a pseudo-resistor, and GATE is loaded by RL and the degenerated sink MLS. A servo compares IN with the filtered VREF_IN and steers MLS, so that MLS absorbs every mismatch between the replica, RL and the common-gate device. `doc/records/follower-margins.txt` (`make margins`, schematic) gives every follower device's saturation margin at every corner and over 30 samples: the smallest is 62 mV, and the pseudo-resistor's two devices carry no DC current at zero VDS.
 
-Because the input devices are referred to VDD, IN follows the supply (row in_supply_rejection). A local rail from a native follower and a PMOS pair with a VSS-referred second gate were tried and reached −16.9 to −22.3 dB, but each cost 954 to 1,021 e at tt, so the row is kept as out of reach with three records (`doc/records/supply-rejection-1.txt` to `-3.txt`). Bench `psrr` prints, as information, the differential output's response to VDD (43 to 47 dB from 100 kHz to 20 MHz) and the equivalent input charge of a 1 mV step on VDD (about 32,000 e).
+Because the input devices are referred to VDD, IN follows the supply (row in_supply_rejection). A local rail from a native follower and a PMOS pair with a VSS-referred second gate were tried and reached −16.9 to −22.3 dB, but each cost 954 to 1,021 e at tt, so the row is kept as out of reach with three records (`doc/records/supply-rejection-1.txt` to `-3.txt`). Bench `psrr` prints, as information, the differential output's response to VDD and the equivalent input charge of a 1 mV step on VDD; in the clean-clone run, core extracted, they are 43 to 47 dB from 100 kHz to 20 MHz and about 32,000 e.
 
-The noise bench prints each block's share of the ENC, summed over every device. At ff_hot the follower gives 771 e, the shaper 305 e, the gain stage 130 e and the bias cell 126 e. The other open points are in `signoff/pending`: the planted Rtc fault, which neither the tail residue nor the model's tail residue catches because halving Rtc hardly moves the zero (`doc/failures/shaper-rtc-fault-residue.rst`), the spread of N4 over mismatch with VTCD at VSS (0.898 V in one sample at ff_hot, 1.6 mV under the window), and the parts that the shaper's and the model's second passes take. `doc/decisions.rst` gives the decisions behind these numbers.
+The noise bench prints each block's share of the ENC, summed over every device. In the clean-clone run at ff_hot, core extracted, the follower gives 771 e, the shaper 305 e, the gain stage 130 e and the bias cell 126 e. The other open points are in `signoff/pending`: the planted Rtc fault, which neither the tail residue nor the model's tail residue catches because halving Rtc hardly moves the zero (`doc/failures/shaper-rtc-fault-residue.rst`), the spread of N4 over mismatch with VTCD at VSS (0.898 V in one sample at ff_hot, 1.6 mV under the window), and the parts that the shaper's and the model's second passes take. `doc/decisions.rst` gives the decisions behind these numbers.
 
 At tt, bench `loops` fits τin = 2.59 ns, τs = 36.2 ns, Q = 0.53, τtc = 211 ns, g3 = 3.64 µS and gm4·Rtc = 2.37, with 76.5 fF in all at N4 (core extracted, same run).
 
