@@ -267,7 +267,8 @@ hold.
      - serious
      - Not built yet: the shaper's second pass takes it.
      - Faults ``shaper_rtc_half`` and ``shaper_rtc_half_model``, listed as
-       misses in ``signoff/pending``.
+       misses in ``signoff/pending``, and the circuit fix, listed there as
+       ``shaper_return``.
    * - 21
      - C4 is about 23 fF of the 76 fF at N4, and N4's run to the gain stage
        is not estimated.
@@ -295,7 +296,7 @@ hold.
        with end dummies, and the two notes say that their circuit is gone. C3
        and MN4A are not built yet.
      - The follower's layout and LVS; the shaper's points are listed in
-       ``signoff/pending``.
+       ``signoff/pending`` as ``shaper_units``.
 
 Review of the second-pass plan
 ------------------------------
@@ -313,7 +314,7 @@ Review of the second-pass plan
      - MN4A's reference follows IREF and the poly corner by about 56 mV.
      - serious
      - Not built yet: the shaper's second pass takes it.
-     - Listed in ``signoff/pending``.
+     - Listed in ``signoff/pending`` as ``n4_reference`` and ``iref_rows``.
    * - 26
      - A DC-coupled PMOS pair doubles the amplifier's noise power.
      - serious
