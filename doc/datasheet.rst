@@ -219,7 +219,10 @@ schematic of the follower or the shaper.
 The offset rows take 30 fixed-seed mismatch samples at tt, and the two N4
 rows and row ``in_level`` take 30 at each corner. For those rows each corner shows
 its worst sample and that sample's number. ENC figures are estimates from
-``.noise``, and a stretch row gates nothing.
+``.noise``, and a stretch row gates nothing. Row ``linearity`` drives eight
+delta charges from −50,000 to +50,000 e and gives the deviation from the
+least-squares straight line with offset through the eight charges, as a
+fraction of the largest peak.
 
 .. include:: datasheet_results.rst
 

@@ -53,7 +53,7 @@ The figures below come from one run of `make test` on a clean clone at commit 95
 | ENC slope, 2 to 10 pF | at most 60 e/pF | 49.4 e/pF | ff_hot | 26.8 to 49.4 | met (stretch) |
 | tail residue, 200 ns after peak | at most 15 % | 4.84 % | ss_cold | 1.07 to 4.84 | met |
 | tail undershoot | under 10 % | 5.79 % | ss_hot | 0.08 to 5.79 | met |
-| linearity, ±50,000 e | at most 2 % | 1.84 % | ss_hot | 0.58 to 1.84 | met |
+| linearity, ±50,000 e: deviation from the least-squares straight line with offset through the eight charges, as a fraction of the largest peak | at most 2 % | 1.84 % | ss_hot | 0.58 to 1.84 | met |
 | output offset, 30 samples | at most 10 mV | 3.79 mV | tt | 0.10 to 3.79 | met |
 | supply current | at most 2.0 mA | 1.710 mA | tt | | met |
 | follower loop phase margin | at least 60° | 64.7° | ss_cold | 64.7 to 83.4 | met |
