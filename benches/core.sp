@@ -4,6 +4,7 @@ divtail core tail residue at N4
 .include build/cells/divtail_integrator.spice
 .include build/cells/divtail_buffer.spice
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 .param qe=25000 taut=200n
 .param qcoul={qe*1.602176634e-19}

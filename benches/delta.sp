@@ -1,5 +1,6 @@
 divtail delta response
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 .param qe=25000 taut=2n
 .param qcoul={qe*1.602176634e-19}

@@ -6,3 +6,14 @@
 
 * Detector capacitance
 Cdet IN 0 {cdet}
+
+* Time points through a pulse's rise
+* The benches' maximum step would stride the 0.1 ns rise and lose about 2 %
+* of the charge, so the first nanosecond gets a breakpoint every trise/4.
+.subckt detector_edge VSS params: start=0
+Vedge edge VSS PULSE(0 1 {start} {trise/4} {trise/4} 0 {trise/2} 20)
+Redge edge VSS 1meg
+.ends
+
+* Edge of the pulse at tstart
+Xedge 0 detector_edge start={tstart}

@@ -1,7 +1,5 @@
 * divtail bench fixture
 
-.include benches/detector.spice
-
 * Supply, reference and pin
 VDD VDD 0 {vdd}
 IREF VDD IREF 10u

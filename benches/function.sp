@@ -1,5 +1,6 @@
 divtail bipolar function
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 .param qe=25000 taut=2n
 .param qcoul={qe*1.602176634e-19}
@@ -7,6 +8,7 @@ divtail bipolar function
 * Positive then negative charge
 Ipos 0 IN EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
 Ineg IN 0 EXP(0 {qcoul/(taut-trise)} {tstart+2u} {trise} {tstart+2u} {taut})
+Xedge_neg 0 detector_edge start={tstart+2u}
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 .control

@@ -1,5 +1,6 @@
 divtail linearity
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 .param taut=2n period=1.5u
 .param coulomb_per_e=1.602176634e-19
@@ -13,6 +14,16 @@ I5 0 IN EXP(0 {5000*coulomb_per_e/(taut-trise)} {tstart+4*period} {trise} {tstar
 I6 0 IN EXP(0 {20000*coulomb_per_e/(taut-trise)} {tstart+5*period} {trise} {tstart+5*period} {taut})
 I7 0 IN EXP(0 {35000*coulomb_per_e/(taut-trise)} {tstart+6*period} {trise} {tstart+6*period} {taut})
 I8 0 IN EXP(0 {50000*coulomb_per_e/(taut-trise)} {tstart+7*period} {trise} {tstart+7*period} {taut})
+
+* Edges of the seven pulses after the first
+Xedge2 0 detector_edge start={tstart+1*period}
+Xedge3 0 detector_edge start={tstart+2*period}
+Xedge4 0 detector_edge start={tstart+3*period}
+Xedge5 0 detector_edge start={tstart+4*period}
+Xedge6 0 detector_edge start={tstart+5*period}
+Xedge7 0 detector_edge start={tstart+6*period}
+Xedge8 0 detector_edge start={tstart+7*period}
+
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 .control

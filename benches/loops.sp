@@ -1,5 +1,6 @@
 divtail feedback loops
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 
 * Test sources

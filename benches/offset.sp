@@ -1,5 +1,6 @@
 divtail output offset
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel

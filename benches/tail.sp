@@ -1,5 +1,6 @@
 divtail ion tail cancellation
 .include spice/divtail_channel.spice
+.include benches/detector.spice
 .include benches/fixture.spice
 .param qe=250000 taut=200n
 .param qcoul={qe*1.602176634e-19}

@@ -7,6 +7,7 @@ source [file join $root scripts kit_models.tcl]
 set combined [kit_combined_dir]
 set limits_path [file join $root signoff divtail.limits.toml]
 set channel_path [file join $root spice divtail_channel.spice]
+set detector_path [file join $root benches detector.spice]
 set fixture_path [file join $root benches fixture.spice]
 set cells_dir [file join $root build cells]
 
@@ -173,7 +174,7 @@ proc model_header {corner sample} {
 
 # Write the deck of one run
 proc margin_deck {corner sample} {
-    global cells_dir channel_path fixture_path devices follower_path
+    global cells_dir channel_path detector_path fixture_path devices follower_path
     set label [expr {$sample > 0 ? "sample $sample" : "nominal"}]
     set deck [list "divtail follower margins at [dict get $corner name], $label"]
     lappend deck {*}[model_header $corner $sample]
@@ -181,7 +182,7 @@ proc margin_deck {corner sample} {
     foreach cell [lsort [glob -directory $cells_dir divtail_*.spice]] {
         lappend deck ".include $cell"
     }
-    lappend deck ".include $channel_path" ".include $fixture_path" ""
+    lappend deck ".include $channel_path" ".include $detector_path" ".include $fixture_path" ""
     lappend deck "XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel" ""
     lappend deck ".control" "op"
 
