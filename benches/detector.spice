@@ -11,7 +11,7 @@ Cdet IN 0 {cdet}
 * The benches' maximum step would stride the 0.1 ns rise and lose about 2 %
 * of the charge, so the first nanosecond gets a breakpoint every trise/4.
 .subckt detector_edge VSS params: start=0
-Vedge edge VSS PULSE(0 1 {start} {trise/4} {trise/4} 0 {trise/2} 20)
+Vedge edge VSS PULSE(0 1 {start} {trise/4} {trise/4} {trise/4} {3*trise/4} 14)
 Redge edge VSS 1meg
 .ends
 

@@ -18,13 +18,13 @@ XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 Idet 0 IN EXP(0 {qcoul/(taut-trise)} {tcharge} {trise} {tcharge} {taut})
 Xedge_late 0 detector_edge start={tcharge}
 
-* Hold the step to 0.25 ns through the pulse
-Vpulse_steps steps 0 PULSE(0 1 {tcharge} 0.125n 0.125n 0 0.25n 2800)
+* Put a breakpoint every 0.25 ns through the pulse's first 150 ns
+Vpulse_steps steps 0 PULSE(0 1 {tcharge} 0.25n 0.25n 0.25n 0.75n 200)
 Rpulse_steps steps 0 1meg
 
 .control
 save v(IOUTP) v(IOUTN) v(IN) v(xdut.xcore.vref_in)
-tran 1u 2.0107m
+tran 1u 2.0102m
 let vdiff = v(IOUTP) - v(IOUTN)
 let vabs = abs(vdiff)
 meas tran vfinal find vabs at=2.005m
@@ -51,13 +51,14 @@ let in_start_mv = 1000 * in_before
 * Delta response after the ramp
 meas tran base find vdiff at=2.009m
 let vout = vdiff - base
-meas tran vpeak max vout from=2.01m to=2.0107m
+meas tran vpeak max vout from=2.01m to=2.0102m
 let level = 0.999 * vpeak
-meas tran trise when vout=$&level rise=1 from=2.01m
-meas tran tfall when vout=$&level fall=1 from=2.01m
-let tpeak = (trise + tfall) / 2
+* Take the crossings from the charge's start, since absolute times near 2 ms
+* keep only seven digits
+meas tran t_rise trig at=2.01m targ vout val=$&level rise=1 td=2.01m
+meas tran t_fall trig at=2.01m targ vout val=$&level fall=1 td=2.01m
 let gain_mv_per_fc = vpeak * 1000 / (10000 * 1.602176634e-4)
-let peaking_ns = (tpeak - 2.01m) * 1e9
+let peaking_ns = (t_rise + t_fall) / 2 * 1e9
 print settle_us vfinal in_start_mv gain_mv_per_fc peaking_ns
 .endc
 .end
