@@ -31,10 +31,6 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1140 0 1 {name=MAMPREF W=14 L=0.5 nf=1 
 T {replica of MINA and MINB at 10 uA} 1368 -1112 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 -960 0 0 {name=RAMPCAS L=31 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {cascode gate drop} 1395 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 -1120 3 0 {name=MPR1 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {pseudo-resistor, holds G1 at PA} 1500 -1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -1120 1 1 {name=MPR2 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {own well on G1} 1700 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1140 0 0 {name=MINA W=720 L=0.5 nf=72 ad=104.4 as=104.4 pd=740.88 ps=740.88 nrd=0.0004028 nrs=0.0004028 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {input device, half of 1440 um, 0.9 mA in all} 1992 -1112 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 -1140 0 0 {name=MINB W=720 L=0.5 nf=72 ad=104.4 as=104.4 pd=740.88 ps=740.88 nrd=0.0004028 nrs=0.0004028 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -52,7 +48,7 @@ T {cascode gate filter} 2635 -890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2380 -480 2 0 {name=RL L=11 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {3 kOhm, sets the gain near 20 with MLS} 2395 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -380 0 0 {name=MLS W=400 L=0.5 nf=40 ad=58 as=58 pd=412 ps=412 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {servo-steered sink, about 0.5 mA} 2172 -352 0 0 0.2 0.2 {}
+T {fixed sink, about 0.5 mA} 2172 -352 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2160 -260 2 0 {name=RS L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {1.1 kOhm, degenerates MLS} 2175 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2900 -1180 0 0 {name=RSRC L=235 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -75,22 +71,22 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 3220 -520 1 1 {name=RFN L=906.2 model=res_
 T {gate filter} 3235 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 -400 0 0 {name=CFN model=cap_mim_m3_1 W=23.21 L=23.21 MF=3 spiceprefix=X}
 T {gate filter, three units} 3095 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -480 0 0 {name=MSTP W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {about 5 nA from the replica, long for low servo noise} 312 -452 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -480 0 0 {name=MSTP W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {about 10 nA from the replica} 312 -452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 1 {name=MSTD W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail reference} 288 -32 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 790 -60 0 0 {name=MST W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail, about 5 nA} 822 -32 0 0 0.2 0.2 {}
+T {tail, about 10 nA} 822 -32 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -480 0 0 {name=MSC W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror, long for low offset} 652 -452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -480 0 0 {name=MSD W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror} 992 -452 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -240 0 0 {name=MSA W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {servo pair, small against 7 pF on IN} 652 -212 0 0 0.2 0.2 {}
+T {senses IN, small against 7 pF} 652 -212 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -240 0 0 {name=MSB W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {servo pair} 992 -212 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=CS model=cap_mim_m3_1 W=23.21 L=23.21 MF=5 spiceprefix=X}
-T {servo pole, five units} 1315 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 0 0 {name=CS model=cap_mim_m3_1 W=23.21 L=23.21 MF=5 spiceprefix=X}
+T {filter with RF, five units} 1915 -270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 160 -1180 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -1180 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -1180 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -104,7 +100,6 @@ C {devices/lab_pin.sym} 920 -980 3 0 {name=l10 sig_type=std_logic lab=NG}
 C {devices/lab_wire.sym} 1380 -1040 0 0 {name=l11 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 1340 -960 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 -900 3 0 {name=l13 sig_type=std_logic lab=IB_AMP}
-C {devices/lab_wire.sym} 1650 -1140 0 0 {name=l14 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1880 -920 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2280 -920 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1820 -900 0 0 {name=l17 sig_type=std_logic lab=G1}
@@ -140,7 +135,7 @@ C {devices/lab_wire.sym} 780 -420 0 0 {name=l46 sig_type=std_logic lab=DSA}
 C {devices/lab_pin.sym} 900 -240 0 0 {name=l47 sig_type=std_logic lab=VRF}
 C {devices/lab_pin.sym} 740 -240 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 -240 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1200 -380 0 0 {name=l50 sig_type=std_logic lab=VS}
+C {devices/lab_wire.sym} 1100 -380 0 0 {name=l50 sig_type=std_logic lab=G1}
 N 200 -1280 200 -1210 {lab=VDD}
 N 180 -1180 160 -1180 {lab=VSS}
 N 200 -1060 200 -1090 {lab=SREFA}
@@ -181,32 +176,19 @@ N 1460 -1140 1460 -1080 {lab=PA}
 N 1460 -1080 1380 -1080 {lab=PA}
 N 1360 -960 1340 -960 {lab=VSS}
 N 1380 -930 1380 -900 {lab=IB_AMP}
-N 1460 -1140 1530 -1140 {lab=PA}
-N 1560 -1140 1530 -1140 {lab=PA}
-N 1560 -1100 1560 -1080 {lab=MID}
-N 1560 -1080 1630 -1080 {lab=MID}
-N 1630 -1080 1630 -1140 {lab=MID}
-N 1590 -1140 1630 -1140 {lab=MID}
-N 1630 -1140 1650 -1140 {lab=MID}
-N 1650 -1140 1670 -1140 {lab=MID}
-N 1670 -1140 1710 -1140 {lab=MID}
-N 1740 -1100 1740 -1080 {lab=MID}
-N 1740 -1080 1670 -1080 {lab=MID}
-N 1670 -1080 1670 -1140 {lab=MID}
-N 1740 -1140 1770 -1140 {lab=G1}
 N 1980 -1280 1980 -1170 {lab=VDD}
 N 1980 -1140 1980 -1170 {lab=VDD}
 N 1980 -920 1880 -920 {lab=VDD}
 N 2380 -1280 2380 -1170 {lab=VDD}
 N 2380 -1140 2380 -1170 {lab=VDD}
 N 2380 -920 2280 -920 {lab=VDD}
-N 1770 -1140 1820 -1140 {lab=G1}
 N 1820 -1140 1940 -1140 {lab=G1}
 N 1820 -1140 1820 -1080 {lab=G1}
 N 1820 -1080 2340 -1080 {lab=G1}
 N 2340 -1080 2340 -1140 {lab=G1}
 N 1820 -1080 1820 -900 {lab=G1}
-N 1820 -900 1820 -730 {lab=G1}
+N 1820 -900 1820 -760 {lab=G1}
+N 1820 -760 1820 -730 {lab=G1}
 N 1820 -670 1820 -640 {lab=IN}
 N 1980 -1110 1980 -1040 {lab=D1}
 N 1980 -1040 1980 -950 {lab=D1}
@@ -311,12 +293,12 @@ N 600 -480 600 -400 {lab=DSA}
 N 600 -400 640 -400 {lab=DSA}
 N 640 -450 640 -420 {lab=DSA}
 N 640 -420 640 -400 {lab=DSA}
-N 640 -400 640 -370 {lab=DSA}
+N 640 -400 640 -270 {lab=DSA}
 N 640 -420 780 -420 {lab=DSA}
 N 780 -420 940 -420 {lab=DSA}
 N 940 -420 940 -480 {lab=DSA}
-N 980 -450 980 -380 {lab=VS}
-N 980 -380 980 -370 {lab=VS}
+N 980 -450 980 -380 {lab=G1}
+N 980 -380 980 -270 {lab=G1}
 N 0 -640 540 -640 {lab=IN}
 N 540 -640 1820 -640 {lab=IN}
 N 1820 -640 2900 -640 {lab=IN}
@@ -325,34 +307,36 @@ N 540 -240 600 -240 {lab=IN}
 N 940 -240 900 -240 {lab=VRF}
 N 640 -240 740 -240 {lab=VSS}
 N 980 -240 1080 -240 {lab=VSS}
-N 980 -380 1200 -380 {lab=VS}
-N 1200 -380 1300 -380 {lab=VS}
-N 1300 -380 2120 -380 {lab=VS}
-N 1300 -380 1300 -330 {lab=VS}
-N 1300 -270 1300 0 {lab=VSS}
+N 980 -380 1200 -380 {lab=G1}
+N 1200 -380 1200 -760 {lab=G1}
+N 1200 -760 1620 -760 {lab=G1}
+N 1620 -760 1820 -760 {lab=G1}
 N 0 -1280 200 -1280 {lab=VDD}
 N 0 0 300 0 {lab=VSS}
 N 2380 -1280 2620 -1280 {lab=VDD}
 N 1980 -1280 2380 -1280 {lab=VDD}
 N 1140 -1280 1380 -1280 {lab=VDD}
 N 200 -1280 440 -1280 {lab=VDD}
-N 1300 0 2160 0 {lab=VSS}
+N 1560 0 1900 0 {lab=VSS}
+N 1900 0 2160 0 {lab=VSS}
 N 300 0 810 0 {lab=VSS}
 N 2620 -1280 2900 -1280 {lab=VDD}
-N 1380 -1280 1980 -1280 {lab=VDD}
+N 1380 -1280 1620 -1280 {lab=VDD}
+N 1620 -1280 1980 -1280 {lab=VDD}
 N 920 -1280 1140 -1280 {lab=VDD}
 N 680 -1280 920 -1280 {lab=VDD}
 N 440 -1280 680 -1280 {lab=VDD}
 N 3080 0 3440 0 {lab=VSS}
 N 2380 0 2900 0 {lab=VSS}
 N 2160 0 2380 0 {lab=VSS}
-N 810 0 1300 0 {lab=VSS}
+N 810 0 1560 0 {lab=VSS}
 N 2900 0 3080 0 {lab=VSS}
-T {divtail_follower} 0 -1660 0 0 0.8 0.8 {}
-T {Regulated common-gate follower from IN to OUT} 0 -1560 0 0 0.4 0.4 {}
-T {MCG passes the input current from IN to OUT. The amplifier MINA and MINB, with the cascodes MINCA and MINCB and the load RL, drives GATE and holds IN at a low impedance.} 0 -1500 0 0 0.3 0.3 {}
-T {G1 is AC-coupled to IN through CCPL and held at the replica's gate PA through the pseudo-resistor MPR1 and MPR2. The sources of the input devices are on VDD.} 0 -1450 0 0 0.3 0.3 {}
-T {The DC servo compares IN with VREF_IN, filtered by RVREF and CVREF, and steers the degenerated sink MLS at GATE until IN equals VREF_IN.} 0 -1400 0 0 0.3 0.3 {}
+T {divtail_follower} 0 -1710 0 0 0.8 0.8 {}
+T {Regulated common-gate follower from IN to OUT} 0 -1610 0 0 0.4 0.4 {}
+T {MCG passes the input current from IN to OUT. The amplifier MINA and MINB, with the cascodes MINCA and MINCB and the load RL, drives GATE and holds IN at a low impedance.} 0 -1550 0 0 0.3 0.3 {}
+T {G1 is AC-coupled to IN through CCPL, and its DC level is set by the servo. The sources of the input devices are on VDD. MSU lifts G1 at start-up while GATE is near VDD.} 0 -1500 0 0 0.3 0.3 {}
+T {The DC servo compares IN with VREF_IN, filtered by RVREF and CVREF, and drives its output current into G1. It holds IN at VREF_IN by setting the charge on CCPL.} 0 -1450 0 0 0.3 0.3 {}
+T {The degenerated sink MLS at GATE takes a fixed copy of the replica's current through MPLSR, MLSR and RSR. RF and CS keep the replica's noise off the gate of MLS.} 0 -1400 0 0 0.3 0.3 {}
 T {The source (RSRC, MSRC) and the sink (MSINK, RSINK) are copies of the IB_FOL reference. MNRC holds the drain of MNREF at the level of IN, as MCG holds the drain of MSINK.} 0 -1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 130 -320 1 1 {name=RVREF L=906.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {reference filter, keeps VREF_IN's} 20 -180 0 0 0.2 0.2 {}
@@ -366,19 +350,49 @@ N 130 -300 130 -280 {lab=VSS}
 N 160 -320 200 -320 {lab=VRF}
 N 200 -320 200 -280 {lab=VRF}
 N 200 -220 200 0 {lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -340 0 0 {name=MSCA W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode, holds MSA's drain with MSB's} 652 -312 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 -340 0 0 {name=MSCB W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {diode, as MSCA} 992 -312 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 560 -340 0 0 {name=l92 sig_type=std_logic lab=VS}
-C {devices/lab_pin.sym} 740 -340 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -340 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 640 -290 0 1 {name=l95 sig_type=std_logic lab=SA}
-C {devices/lab_wire.sym} 980 -290 0 1 {name=l96 sig_type=std_logic lab=SB}
-N 640 -310 640 -270 {lab=SA}
-N 980 -310 980 -270 {lab=SB}
-N 600 -340 560 -340 {lab=VS}
-N 640 -340 740 -340 {lab=VSS}
-N 980 -340 1080 -340 {lab=VSS}
-N 940 -340 940 -380 {lab=VS}
-N 940 -380 980 -380 {lab=VS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -840 0 0 {name=MSU W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {start-up, off in operation} 1632 -812 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1540 -840 0 0 {name=l97 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 1700 -840 0 1 {name=l98 sig_type=std_logic lab=VSS}
+N 1620 -1280 1620 -870 {lab=VDD}
+N 1580 -840 1540 -840 {lab=GATE}
+N 1620 -840 1700 -840 {lab=VSS}
+N 1620 -810 1620 -760 {lab=G1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 -500 0 0 {name=MPLSR W=18.2 L=0.5 nf=1 ad=5.278 as=5.278 pd=36.98 ps=36.98 nrd=0.01593 nrs=0.01593 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of MAMPREF at 1.3 times} 1572 -472 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1480 -500 0 0 {name=l99 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 1560 -560 1 0 {name=l100 sig_type=std_logic lab=VDD}
+N 1520 -500 1480 -500 {lab=PA}
+N 1560 -560 1560 -530 {lab=VDD}
+N 1560 -530 1560 -500 {lab=VDD}
+N 1560 -470 1560 -420 {lab=NLR}
+N 1560 -420 1560 -380 {lab=NLR}
+N 1560 -380 1560 -330 {lab=NLR}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 -300 0 0 {name=MLSR W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of MLS, 1:40} 1572 -272 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1640 -300 0 1 {name=l101 sig_type=std_logic lab=VSS}
+N 1520 -300 1500 -300 {lab=NLR}
+N 1500 -300 1500 -420 {lab=NLR}
+N 1500 -420 1560 -420 {lab=NLR}
+N 1560 -300 1640 -300 {lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1560 -200 2 0 {name=RSR[39:0] L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {40 units of RS in series} 1575 -145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1560 -250 0 0 {name=l102 sig_type=std_logic lab=SLR}
+C {devices/lab_pin.sym} 1560 -230 0 1 {name=l107 sig_type=std_logic lab=SLR,RSR_N[38:0]}
+C {devices/lab_pin.sym} 1560 -170 0 1 {name=l108 sig_type=std_logic lab=RSR_N[38:0],VSS}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=l103 sig_type=std_logic lab=VSS}
+N 1560 -270 1560 -250 {lab=SLR}
+N 1580 -200 1620 -200 {lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1760 -380 1 1 {name=RF L=1812.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {keeps the replica's noise off MLS} 1775 -360 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 1660 -380 0 0 {name=l104 sig_type=std_logic lab=NLR}
+C {devices/lab_pin.sym} 1760 -340 3 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2060 -380 0 0 {name=l106 sig_type=std_logic lab=VS}
+N 1560 -380 1660 -380 {lab=NLR}
+N 1660 -380 1730 -380 {lab=NLR}
+N 1760 -360 1760 -340 {lab=VSS}
+N 1790 -380 1900 -380 {lab=VS}
+N 1900 -380 2060 -380 {lab=VS}
+N 2060 -380 2120 -380 {lab=VS}
+N 1900 -380 1900 -330 {lab=VS}
+N 1900 -270 1900 0 {lab=VSS}

@@ -38,49 +38,59 @@ expected at 1.8 V.
 Regulating amplifier
 --------------------
 
-The amplifier holds IN at VREF_IN by construction, with no element that
-exists only to trim its operating point.
+The amplifier holds IN at VREF_IN by construction, with one DC loop and no
+element that exists only to trim its operating point.
 
 - The input devices MINA and MINB (1440 µm in all) have their sources on VDD.
-  Their gate G1 is coupled to IN by CCPL (14 units) and rests at PA, the gate
-  of the replica MAMPREF, through the pseudo-resistor MPR1 and MPR2. The
-  pseudo-resistor passes no DC current, so G1 sits at PA exactly, and its
-  two 1/0.5 µm devices add 28 e at ff_hot. It replaced the 1.8 MΩ RBIAS,
-  which gave 137 e. Devices of 0.42/1 µm added only 9 e, but their
-  resistance left G1 so weakly tied that the channel's operating point did not
-  converge in one mismatch sample at ss_hot with the core extracted. MAMPREF carries the 10 µA of IB_AMP, so MINA and MINB
-  carry about 0.9 mA.
+  Their gate G1 is coupled to IN by CCPL (16 units). MAMPREF carries the
+  10 µA of IB_AMP and gives PA, from which the cascode gate PCF, the servo's
+  tail and MLS's bias are taken.
 - GATE is loaded by RL (3 kΩ) and the degenerated sink MLS (400/0.5 µm on
-  the 1.1 kΩ RS), which takes about half of the input devices' current. The
-  sink sets the amplifier's gain near 20 at tt, which the common-gate
-  device's noise needs, and lets RL stay quiet.
-- The servo (MSA and MSB on a 5 nA tail, the cascodes MSCA and MSCB, the
-  mirror MSC and MSD) compares IN with VREF_IN and drives the gate of MLS,
-  with CS on that gate. The cascodes hold both pair drains one VGS under VS,
-  which keeps the servo's systematic offset within 1.4 mV
-  (doc/failures/follower-servo-offset.rst). The current
-  that MLS takes absorbs every mismatch between the replica, RL and the
-  common-gate device's VGS, so VS moves between about 1.04 V and 1.40 V over the
-  corners and stays clear of both rails. IN follows VRF within 3 dB up to
-  75 Hz at ss_hot, 128 Hz at tt and 202 Hz at ff_cold, which is where the
-  servo's loop gain falls to about one.
+  the 1.1 kΩ RS), which takes about 0.5 mA. The sink sets the amplifier's
+  gain near 20 at tt, which the common-gate device's noise needs, and lets RL
+  stay quiet. MLS's gate VS is a fixed copy of the replica: MPLSR copies
+  MAMPREF's current at 1.3 times into the diode MLSR, one finger of MLS on
+  RSR, 40 units of RS in series, and RF with CS filters the diode's noise off
+  VS. MLS then carries 40 times MPLSR's current, 0.46 to 0.58 mA over the
+  corners on the schematic.
+- The servo (MSA and MSB on a 10 nA tail, the mirror MSC and MSD) compares IN
+  with VRF and drives its output current into G1, so it holds IN at VRF by
+  setting CCPL's charge. G1 then sits wherever the input devices carry what
+  RL and MLS take, within 14 mV of PA over the corners on the schematic. The
+  servo's drains, DSA and G1, both sit one PMOS VSG under VDD, which keeps
+  its systematic offset at -1.5 to -1.2 mV on the schematic without a cascode
+  (doc/failures/follower-servo-offset.rst). Its small-signal time constant,
+  CCPL over the pair's transconductance, is about 130 µs, and it moves IN by
+  up to 0.6 V/ms, its tail current over CCPL.
+- MSU, an lvt NMOS from VDD to G1 with its gate on GATE, lifts G1 at
+  power-up while the amplifier is railed with GATE near VDD. At the
+  operating point GATE sits 0.1 to 0.4 V under G1 and MSU carries under
+  1 nA. From a supply ramp of 1 µs, 10 µs or 1 ms, IN reaches its operating
+  point within 2 ms at every corner (doc/failures/follower-start-up.rst).
 - VREF_IN reaches the servo through RVREF and CVREF. Without them the servo
   passed VREF_IN's noise into the band, and the bias cell's share grew from
   121 e to 171 e at ff_hot on the schematic.
 - MCG and MNRC are 40/0.5 µm. The shorter common-gate device took ENC at
   ff_hot from 875 e to 847 e on the schematic.
 
-On the schematic at ff_hot the loop's own parts (the servo with its bias and
-filter, the pseudo-resistor and CS) add 46 e. MLS and RS add 141 e and RL
-93 e, as the load that sets the amplifier's gain. The old trim path (MTRIM,
-RTRIM) gave 172 e at ff_hot, and its load resistor RLOAD 101 e.
+The servo's current enters at G1, where the noise of its pair and mirror
+reaches the amplifier's input directly. On the schematic at ff_hot, device
+shares summed as power, the servo with its tail gives 73 e and the MLS bias
+chain (MPLSR, MLSR, RSR, RF) 11 e, so the DC loop's own parts give 74 e. The
+follower before it gave 46 e there (its servo 36 e, the pseudo-resistor 27 e
+and the cascodes 8 e), and the plan aimed at under 50 e. The tail sets the
+trade: in runs with RSR drawn as one 160 µm device, 5 nA gave 50 e but, with
+MSU in place, left IN up to 31 mV off its operating point 2 ms after a 10 µs
+supply ramp and up to 208 mV after a 1 ms ramp, and 20 nA gave 110 e. With
+the 10 nA tail ENC at ff_hot is 818.5 e against 816.7 e for the follower
+before it, both on the schematic with the detector pulse resolved as in the
+present benches.
 
 Row ``in_level`` holds IN within 10 mV of VREF_IN over 30 samples at every
 corner. ``doc/records/follower-margins.txt`` (``make margins``) gives every
 device's saturation margin over the five corners and 30 samples on the
-schematic. The smallest, 62 mV, is MNREF's at ff_hot. The pseudo-resistor's
-two devices carry no DC current and sit at zero VDS, so they are marked
-apart.
+schematic. The smallest, 63.6 mV, is MSINK's at ff_hot. MSU is
+off at the operating point and is marked apart.
 
 ENC levers at ff_hot
 --------------------
@@ -164,12 +174,19 @@ largest device shares in e rms (the two input devices summed as power).
      - 336
      - 298
      - kept
-   * - Present follower (RL 11 µm, RS 4 µm, CCPL of 16 units, cascoded servo)
+   * - RL 11 µm, RS 4 µm, CCPL of 16 units, cascoded servo on MLS
      - 833
      - 406
      - 321
      - 338
      - 301
+     - superseded, did not start from a supply ramp
+   * - Servo into G1 with a 10 nA tail, MLS on the replica, pulse rise resolved
+     - 818
+     - 399
+     - 314
+     - 332
+     - 296
      - the sign-off's netlist
 
 The extracted core adds about 18 e at ff_hot (851 e in the clean-clone run).
@@ -209,8 +226,11 @@ ENC by device at ss_hot and ff_hot
 The split below comes from the noise bench's summary at 5 pF on the schematic
 netlists, each device's share summed as power within a group. Before is the
 follower of the first pass with its bias cell, after is the present one. Both
-were run outside the sign-off, with the kit's corner files included as
-scripts/crossings.tcl includes them.
+were run outside the sign-off, before with the kit's corner files included as
+scripts/crossings.tcl includes them and after with ``signoff sim
+signoff/divtail.toml noise --schematic``. The after columns resolve the
+detector pulse's rise as the present benches do, which lowers every share by
+about 2 %.
 
 .. list-table::
    :header-rows: 1
@@ -222,24 +242,24 @@ scripts/crossings.tcl includes them.
      - ff_hot after
    * - sink at IN (RSINK, MSINK)
      - 429
-     - 387
+     - 379
      - 408
-     - 369
+     - 362
    * - source into N4 (RSRC, MSRC)
      - 419
-     - 366
-     - 405
      - 359
+     - 405
+     - 352
    * - common-gate device MCG
      - 276
-     - 219
+     - 220
      - 360
-     - 321
+     - 313
    * - input devices (MIN, or MINA and MINB)
      - 336
-     - 338
+     - 337
      - 419
-     - 406
+     - 399
    * - cascodes (MINC, or MINCA and MINCB)
      - 24
      - 23
@@ -247,54 +267,59 @@ scripts/crossings.tcl includes them.
      - 42
    * - GATE load (RLOAD, or RL, MLS and RS)
      - 66
-     - 119
+     - 121
      - 101
-     - 168
+     - 164
    * - trim path (MTRIM, RTRIM)
      - 113
      - 0
      - 172
      - 0
-   * - G1 bias (RBIAS, or MPR1 and MPR2)
+   * - G1 bias (RBIAS, or MSU)
      - 135
-     - 3
+     - 0
      - 137
-     - 28
-   * - DC servo and its reference filter
+     - 0
+   * - DC servo, its tail and its reference filter
      - 78
-     - 37
+     - 70
      - 118
-     - 37
+     - 73
+   * - MLS bias (MPLSR, MLSR, RSR, RF)
+     - 0
+     - 7
+     - 0
+     - 11
    * - rest of the follower
      - 37
-     - 49
+     - 48
      - 42
-     - 54
+     - 53
    * - shaper
      - 305
-     - 304
+     - 299
      - 302
-     - 303
+     - 297
    * - bias cell
      - 121
-     - 123
      - 121
-     - 124
+     - 121
+     - 120
    * - gain stage
      - 151
-     - 151
+     - 148
      - 127
-     - 127
+     - 125
    * - integrator and buffer
      - 50
-     - 50
+     - 49
      - 47
-     - 47
+     - 46
    * - all devices
      - 851
-     - 773
+     - 765
      - 915
-     - 833
+     - 818
 
 The cuts of the trim path and of RBIAS, the 4 µA bias and the shorter
 common-gate device carry most of the gain. The extracted figures at every

@@ -362,3 +362,28 @@ A supply-rejection run added a further finding.
        to ``-3.txt``). The rejection stays at about 0 dB.
      - Row ``in_supply_rejection`` (bench ``psrr``), out of reach with three
        records, listed as unmet in ``signoff/pending``.
+
+Later runs added two more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - From a supply ramp the follower stayed off its operating point, IN
+       0.32 to 0.42 V high and 0.5 to 0.7 mV/fC 2 ms later.
+     - serious
+     - The servo drives G1 and MLS has a fixed bias
+       (``doc/failures/follower-start-up.rst``).
+     - Rows ``startup_gain`` and ``startup_peaking``.
+   * - 32
+     - The benches' 0.25 ns step lost 1.9 % of the detector's charge, so
+       every delta figure read about 2 % low.
+     - moderate
+     - Breakpoints every 25 ps through each pulse's first nanosecond.
+     - Row ``detector_charge`` (bench ``charge``).

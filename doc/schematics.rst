@@ -25,18 +25,18 @@ cascodes MINCA and MINCB drive GATE, which returns to the gate of MCG. The
 load RL and the degenerated sink MLS with RS hang from GATE down to VSS.
 
 The replica MAMPREF, the cascode-gate drop RAMPCAS and the cascode-gate filter
-(RCASF, CCASF) are at the top, between the source side and the amplifier. The
-pseudo-resistor MPR1 and MPR2 is drawn on one line from MAMPREF's gate PA to
-G1, so the sheet shows that G1 rests at PA. The PMOS reference (two
-diode-connected units on IB_FOL), its gate filter and the copy into NG are at
-the top left.
+(RCASF, CCASF) are at the top, between the source side and the amplifier.
+The start-up device MSU stands left of G1, with its drain on the VDD rail and
+its gate labelled GATE. The PMOS reference (two diode-connected units on
+IB_FOL), its gate filter and the copy into NG are at the top left.
 
 The DC servo is drawn below IN on the left. VREF_IN enters through RVREF and
-CVREF as VRF, MSA and MSB compare IN with VRF over the tail MST, the cascodes
-MSCA and MSCB stand above them, MSC and MSD mirror the result onto VS, and VS
-runs right to the gate of MLS, with CS to VSS. MSCA's gate is joined to VS by
-label. The servo therefore closes its loop around MCG through GATE, far below
-the amplifier's own band.
+CVREF as VRF, MSA and MSB compare IN with VRF over the tail MST, and the
+mirror MSC and MSD returns the result. The joined drains of MSB and MSD run
+right and up across IN to G1 above CCPL, so the sheet shows that the servo
+sets G1. MLS's bias is drawn between the servo and MLS: MPLSR (gate on PA)
+feeds the diode MLSR with RSR to VSS, and RF carries its level as VS to CS
+and the gate of MLS.
 
 Shaper
 ------

@@ -3,19 +3,19 @@
 # Device sizes (um)
 # MREF covers MREFA and MREFB, MIN covers MINA and MINB, MINC covers MINCA and MINCB.
 array set W {MCG 40 MNRC 40 MSINK 40 MNREF 40 MSRC 40 MCPY 40 MREF 40 MIN 1440 MINC 1440
-    MAMPREF 14 MLS 400 MPR 1 MSTP 0.42 MSTD 1 MSA 8 MSC 8 MSCA 4}
+    MAMPREF 14 MPLSR 18.2 MLS 400 MLSR 10 MSU 1 MSTP 0.42 MSTD 1 MSA 8 MSC 8}
 array set L {MCG 0.5 MNRC 0.5 MSINK 1 MNREF 1 MSRC 2 MCPY 2 MREF 2 MIN 0.5 MINC 0.5
-    MAMPREF 0.5 MLS 0.5 MPR 0.5 MSTP 16 MSTD 8 MSA 4 MSC 8 MSCA 4}
+    MAMPREF 0.5 MPLSR 0.5 MLS 0.5 MLSR 0.5 MSU 0.5 MSTP 8 MSTD 8 MSA 4 MSC 8}
 array set FW {MCG 10 MNRC 10 MSINK 10 MNREF 10 MSRC 10 MCPY 10 MREF 10 MIN 10 MINC 10
-    MAMPREF 7 MLS 10 MPR 1 MSTP 0.42 MSTD 1 MSA 4 MSC 4 MSCA 4}
+    MAMPREF 7 MPLSR 9.1 MLS 10 MLSR 10 MSU 1 MSTP 0.42 MSTD 1 MSA 4 MSC 4}
 
 # Resistor lengths (um), series segments and widths
 array set RL {RSINK 222.1 RNREF 222.1 RREFA 235 RREFB 235 RSRC 235 RCPY 235
-    RAMPCAS 31 RFP 906.2 RFN 906.2 RCASF 906.2 RVREF 906.2 RL 11 RS 4}
+    RAMPCAS 31 RFP 906.2 RFN 906.2 RCASF 906.2 RVREF 906.2 RF 1812.4 RL 11 RS 4 RSR 160}
 array set RN {RSINK 4 RNREF 4 RREFA 4 RREFB 4 RSRC 4 RCPY 4 RAMPCAS 2
-    RFP 20 RFN 20 RCASF 20 RVREF 20 RL 1 RS 1}
+    RFP 20 RFN 20 RCASF 20 RVREF 20 RF 40 RL 1 RS 1 RSR 40}
 array set RW {RSINK 0.69 RNREF 0.69 RREFA 0.69 RREFB 0.69 RSRC 0.69 RCPY 0.69 RAMPCAS 0.35
-    RFP 0.35 RFN 0.35 RCASF 0.35 RVREF 0.35 RL 1.41 RS 1.41}
+    RFP 0.35 RFN 0.35 RCASF 0.35 RVREF 0.35 RF 0.35 RL 1.41 RS 1.41 RSR 1.41}
 
 # MIM unit side and unit counts
 set mim_unit 23.21
@@ -616,7 +616,11 @@ foreach slot $slots {
 set amp_x2 $x
 set k 0
 foreach slot $slots {
-    if {$slot ne "REF"} {
+    if {$slot eq "REF"} {
+        # Put the MPLSR fingers over MAMPREF, with their gate pads facing it
+        set n [expr {round($W(MPLSR) / $FW(MPLSR))}]
+        island cas $slotx($k) $yb $FW(MPLSR) $L(MPLSR) pfetlvt [fingers NLR PA VDD $n] b
+    } else {
         set items [fingers D1 PCF GATE $per]
         if {$k == 0} { set items [concat D1 ~ $items] }
         if {$k == $nslot - 1} { set items [concat $items ~ D1] }
@@ -641,6 +645,22 @@ strap in D1 [expr {$yat + 1.3}]
 strap cas D1 [expr {$yat + 1.3}]
 set bus(GATE,amp) [strap cas GATE [expr {$yat + 1.9}]]
 set bus(PCF) [gatebus cas PCF [expr {$ybt + 0.95}]]
+set y_nlr_amp [expr {$yb + $FW(MPLSR) + 0.75}]
+set bus(NLR,amp) [strap cas NLR $y_nlr_amp]
+set x_nlr [lindex [lsearch -all -inline -index 0 $strips(cas) NLR] end 1]
+
+# Join the MPLSR gate pads on local interconnect and feed them PA from the
+# first MAMPREF drain strip. At L = 0.5 um a metal1 pad on either gate would
+# sit too close to the supply strap between them.
+set x_ref [lindex [lsearch -inline -index 0 $strips(in) PA] 1]
+set plsr_gates [lsearch -all -inline -index 0 $gates(cas) PA]
+set y_plsr_pad [lindex $plsr_gates 0 3]
+rect li [expr {$x_ref - 0.085}] [expr {$y_plsr_pad - 0.085}] [lindex $plsr_gates end 2] [expr {$y_plsr_pad + 0.085}]
+mcon $x_ref $y_plsr_pad
+vbar m1 $x_ref [expr {$ya + $FW(MAMPREF) - 0.1}] $y_plsr_pad 0.23
+set y_pa_via [expr {$ya + $FW(MAMPREF) + 1.5}]
+via1 $x_ref $y_pa_via
+via2 $x_ref $y_pa_via
 
 # Tie the well ring to the supply rail
 foreach x [list [expr {$aring_x1 + 1.0}] [expr {$slotx(2) + 2.0}] [expr {$slotx(6) + 2.0}] [expr {$aring_x2 - 1.0}]] {
@@ -661,40 +681,16 @@ hbar m2 [expr {$aring_x1 + 0.05}] [expr {$aring_x2 - 0.05}] $yv 0.5
 set y_gate [expr {$y1t + 3.4}]
 hbar m2 [lindex $bus(GATE,cg) 1] [lindex $bus(GATE,amp) 0] $y_gate 0.32
 
-# Raise G1, PA and PCF over the first input island. Each riser sits on a
+# Raise G1 and PCF over the first input island. Each riser sits on a
 # diffusion strip, clear of the gate vias of the buses it lands on.
 set x_g1 [expr {$slotx(0) + 0.145 + 2 * 0.79}]
-set x_pa [expr {$slotx(0) + 0.145 + 3 * 0.79}]
 set x_pcf [expr {$slotx(0) + 0.145 + 4 * 0.79}]
 via2 $x_g1 [expr {$ya - 0.95}]
-hbar m2 $x_pa [lindex $bus(PA,amp) 0] [expr {$ya - 1.55}] 0.32
-via2 $x_pa [expr {$ya - 1.55}]
 via2 $x_pcf [expr {$ybt + 0.95}]
 
-# Draw the pseudo-resistor halves, each in a well of its own source
-puts "amplifier: pseudo-resistor and cascode bias"
-set px [expr {$slotx(0) + 4.5}]
-set pry(pr1) 36.5
-set pry(pr2) 40.5
-foreach tag {pr1 pr2} net {PA G1} {
-    set yy $pry($tag)
-    tapstrip $tag $net $px [expr {$yy - 0.29}] 1.0 nsd
-    island $tag [expr {$px + 0.68}] $yy $FW(MPR) $L(MPR) pfetlvt [list MID ~ $net] t
-    rect nwell [expr {$px - 0.5}] [expr {$yy - 0.8}] [expr {$px + 2.76}] [expr {$yy + 1.2}]
-    set ystrip($tag) [expr {$yy + $FW(MPR) / 2.0}]
-}
-set x_mid [expr {$px + 0.68 + 0.145}]
-set x_prs [expr {$px + 0.68 + 0.29 + $L(MPR) + 0.145}]
-vbar m1 $x_mid [expr {$pry(pr1) + $FW(MPR) - 0.1}] [expr {$pry(pr2) + 0.1}] 0.23
-foreach tag {pr1 pr2} xr [list $x_pa $x_g1] {
-    via1 [expr {$px + 0.205}] $ystrip($tag)
-    via1 $x_prs $ystrip($tag)
-    hbar m2 $xr $x_prs $ystrip($tag) 0.32
-    via2 $xr $ystrip($tag)
-}
-
 # Draw the cascode bias resistor, its dummies tied to the neighbouring ends
-set ra_x [expr {$px + 3.0}]
+puts "amplifier: cascode bias"
+set ra_x [expr {$slotx(0) + 4.5}]
 set ra_y 45.0
 resrow ra $ra_x $ra_y $RW(RAMPCAS) 0.83 {D A A D} [dict create A [segbody RAMPCAS] D [segbody RAMPCAS]] {A 0}
 foreach d $rterm(ra,D) end {a b} {
@@ -703,27 +699,38 @@ foreach d $rterm(ra,D) end {a b} {
     hbar m1 [expr {min($xd, $xa)}] [expr {max($xd, $xa)}] [expr {$ya_r - 0.6}] 0.35
 }
 set x_iba [expr {$ra_x + 3.4}]
-lassign $rterm(ra,A,a) xr yr
-via1 $xr $yr
-hbar m2 $x_pa $xr $yr 0.32
-via2 $x_pa $yr
+set y_pa_line [expr {$aring_y2 + 0.6}]
+set x_pa_res [drop ra A a $y_pa_line]
+via1 $x_pa_res $y_pa_line
 lassign $rterm(ra,A,b) xr yr
 via1 $xr $yr
 hbar m2 $xr $x_iba $yr 0.32
 via2 $x_iba $yr
 set y_iba $yr
 
-# Draw the level-shift sink MLS in its own guard ring
-puts "amplifier: level-shift sink"
-set mx [expr {$px + 9.0}]
+# Draw the level-shift sink MLS and its replica MLSR in one guard ring. The
+# replica is one finger like those of MLS, past a tap and between dummies.
+puts "amplifier: level-shift sink and replica"
+set mx [expr {$slotx(0) + 13.5}]
 set my 36.7
 set items [concat SLS ~ [fingers SLS VS GATE [expr {$W(MLS) / $FW(MLS)}]] ~ SLS]
 set mx2 [island mls $mx $my $FW(MLS) $L(MLS) nfetlvt $items b]
 set myt [expr {$my + $FW(MLS)}]
-ring psd [expr {$mx - 1.6}] [expr {$my - 2.5}] [expr {$mx2 + 1.6}] [expr {$myt + 2.1}]
+tapstrip mlsr VSS [expr {$mx2 + 0.27}] $my $FW(MLS) psd
+vbar li [expr {$mx2 + 0.475}] [expr {$my - 2.3}] [expr {$my + 0.1}] 0.17
+set mx3 [island mlsr [expr {$mx2 + 0.95}] $my $FW(MLSR) $L(MLSR) nfetlvt {SLR ~ SLR ~ NLR ~ NLR} b]
+ring psd [expr {$mx - 1.6}] [expr {$my - 2.5}] [expr {$mx3 + 1.6}] [expr {$myt + 2.1}]
 set bus(VS,mls) [gatebus mls VS [expr {$my - 0.9}]]
 set bus(SLS) [strap mls SLS [expr {$myt + 0.55}]]
 set bus(GATE,mls) [strap mls GATE [expr {$myt + 1.15}]]
+strap mlsr SLR [expr {$myt + 0.55}]
+set bus(NLR,mlsr) [strap mlsr NLR [expr {$myt + 1.75}]]
+
+# Join the pads of the replica gate and the dummy beside it. The island ties
+# the replica gate up its drain strip only 0.06 um from the dummy pad, which
+# is under the local interconnect spacing.
+lassign [lindex $gates(mlsr) 1] net gx1 gx2 yp
+rect li $gx1 [expr {$yp - 0.085}] [lindex $gates(mlsr) 2 2] [expr {$yp + 0.085}]
 
 # Tie the ring to a ground line under the island
 set y_vssb [expr {$my - 1.5}]
@@ -739,20 +746,57 @@ via2 $x_gr $y_gate
 via2 $x_gr [expr {$myt + 1.15}]
 vbar m3 $x_gr $y_gate [expr {$myt + 1.15}] 0.3
 
-# Draw the degeneration and load resistors beside the ring
-set rd_x [expr {$mx2 + 3.0}]
-resrow rdeg $rd_x [expr {$my + 2.9}] $RW(RS) 1.89 {A} [dict create A [segbody RS]] {A 0}
-lassign $rterm(rdeg,A,b) xr yr
-via1 $xr [expr {$myt + 0.55}]
-hbar m2 [lindex $bus(SLS) 1] $xr [expr {$myt + 0.55}] 0.32
-lassign $rterm(rdeg,A,a) xr yr
-vbar m1 $xr $y_vssb [expr {$yr - 0.5}] 0.35
-via1 $xr $y_vssb
-set rl_x [expr {$rd_x + 2.4}]
+# Draw RSR over the ring in two rows of segments cut exactly like RS, with RS
+# in the middle of the lower row. The lower row is placed so that its last
+# segment sits over the MLSR source strip.
+puts "amplifier: degeneration resistors"
+set half [expr {$RN(RSR) / 4}]
+if {4 * $half != $RN(RSR)} { error "RSR needs a multiple of four segments, not $RN(RSR)" }
+if {[segbody RSR] != [segbody RS]} { error "RSR segments differ from RS" }
+set rsr_pitch [expr {$RW(RS) + 0.48}]
+set x_slr [lindex [lsearch -all -inline -index 0 $strips(mlsr) SLR] end 1]
+set rsr_x [expr {$x_slr - (2 * $half + 1) * $rsr_pitch - $RW(RS) / 2.0}]
+set body [dict create A [segbody RSR] S [segbody RS] D [segbody RS]]
+set pos [concat D [lrepeat $half A] S [lrepeat $half A] D]
+set y [resrow rsr1 $rsr_x [expr {$myt + 2.9}] $RW(RS) $rsr_pitch $pos $body {A 0 S 0}]
+set pos [concat D [lrepeat [expr {2 * $half}] A] D]
+resrow rsr2 $rsr_x [expr {$y + 1.0}] $RW(RS) $rsr_pitch $pos $body {A 0}
+foreach tag {rsr1 rsr2} {
+    foreach d $rterm($tag,D) end {a b} {
+        lassign $d xd
+        lassign $rterm($tag,A,$end) xa ya_r
+        hbar m1 [expr {min($xd, $xa)}] [expr {max($xd, $xa)}] [expr {$ya_r - 0.6}] 0.35
+    }
+}
+
+# Chain the two rows at their west ends on metal3
+lassign $rterm(rsr1,A,a) xr y_lo
+lassign $rterm(rsr2,A,a) xr y_hi
+foreach y [list $y_lo $y_hi] {
+    via1 $xr $y
+    via2 $xr $y
+}
+vbar m3 $xr $y_lo $y_hi 0.3
+
+# Drop RSR onto the MLSR source strip and RS onto an MLS source strip
+lassign $rterm(rsr1,A,b) xr yr
+if {abs($xr - $x_slr) > 0.01} { error "RSR ends at $xr, off the MLSR source strip at $x_slr" }
+vbar m1 $x_slr [expr {$myt - 0.1}] [expr {$myt + 3.0}] 0.23
+lassign $rterm(rsr1,S,a) xr yr
+set x_sls ""
+foreach s [lsearch -all -inline -index 0 $strips(mls) SLS] {
+    set xs [lindex $s 1]
+    if {$x_sls eq "" || abs($xs - $xr) < abs($x_sls - $xr)} { set x_sls $xs }
+}
+if {abs($x_sls - $xr) > $RW(RS) / 2.0 - 0.2} { error "no MLS source strip under RS" }
+vbar m1 $x_sls [expr {$myt - 0.1}] [expr {$myt + 3.0}] 0.23
+
+# Draw the load resistor beside the ring
+set rl_x [expr {$mx3 + 3.0}]
 resrow rl $rl_x [expr {$my - 2.7}] $RW(RL) 1.89 {A} [dict create A [segbody RL]] {A 0}
-lassign $rterm(rl,A,b) xr yr
-via1 $xr [expr {$myt + 1.15}]
-hbar m2 [lindex $bus(GATE,mls) 1] $xr [expr {$myt + 1.15}] 0.32
+lassign $rterm(rl,A,b) x_rl_gate yr
+via1 $x_rl_gate [expr {$myt + 1.15}]
+hbar m2 [lindex $bus(GATE,mls) 1] $x_rl_gate [expr {$myt + 1.15}] 0.32
 lassign $rterm(rl,A,a) xr yr
 via1 $xr $y_vssb
 
@@ -762,7 +806,7 @@ set sx [expr {$rl_x + 4.6}]
 set ny 38.5
 set nyt [expr {$ny + $FW(MSA)}]
 tapstrip srv VSS $sx $ny $FW(MSA) psd
-set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {SA ~ SA IN TAIL VRF SB VRF TAIL IN SA ~ SA} b]
+set x [island srv [expr {$sx + 0.68}] $ny $FW(MSA) $L(MSA) nfetlvt {DSA ~ DSA IN TAIL VRF G1 VRF TAIL IN DSA ~ DSA} b]
 tapstrip srv VSS [expr {$x + 0.27}] $ny $FW(MSA) psd
 set x_pairtap [expr {$x + 0.475}]
 set x [island srv [expr {$x + 0.95}] $ny $FW(MSTD) $L(MSTD) nfet {NB ~ VSS NB TAIL} b]
@@ -772,45 +816,16 @@ set bus(VRF) [gatebus srv VRF [expr {$ny - 1.5}]]
 set x_nbd [lindex [gatebus srv ~NB [expr {$ny - 0.9}]] 0]
 set bus(NB,srv) [list $x_nbd [lindex [gatebus srv NB [expr {$ny - 0.9}]] 1]]
 strap srv VSS $y_vssb
-strap srv SA [expr {$nyt + 0.55}]
+set bus(DSA,srv) [strap srv DSA [expr {$nyt + 0.55}]]
 strap srv TAIL [expr {$nyt + 1.15}]
-strap srv SB [expr {$nyt + 1.75}]
-
-# Draw the cascodes over the pair, side by side with both sources to the
-# west. The MSCB source strip sits directly above the pair's SB strip and the
-# MSCA source above its SA strap, which lets both drop to those straps on
-# metal1.
-puts "servo: cascodes"
-set yc [expr {$nyt + 3.25}]
-set yct [expr {$yc + $FW(MSCA)}]
-set xcb [expr {[lindex [lsearch -inline -index 0 $strips(srv) SB] 1] - 0.145}]
-set xca [expr {$xcb - 0.95 - $L(MSCA) - 2 * 0.29}]
-tapstrip scas VSS [expr {$xca - 0.68}] $yc $FW(MSCA) psd
-foreach x0 [list $xca $xcb] items {{SA VS DSA} {SB VS VS}} {
-    set x [island scas $x0 $yc $FW(MSCA) $L(MSCA) nfetlvt $items b]
-    tapstrip scas VSS [expr {$x + 0.27}] $yc $FW(MSCA) psd
-}
-set bus(VSg,scas) [gatebus scas VS [expr {$yc - 0.9}]]
-strap scas SA [expr {$nyt + 0.55}]
-strap scas SB [expr {$nyt + 1.75}]
-set bus(DSA,scas) [strap scas DSA [expr {$yct + 1.15}]]
-set bus(VSd,scas) [strap scas VS [expr {$yct + 1.15}]]
-
-# Tie the cascode taps down to the pair's end taps
-set y_vssc [expr {$yct + 0.55}]
-strap scas VSS $y_vssc
-foreach xt [list [expr {$sx + 0.205}] $x_pairtap] {
-    vbar m1 $xt [expr {$nyt - 0.1}] $y_vssc 0.23
-    via1 $xt $y_vssc
-}
-hbar m2 [expr {$sx + 0.045}] [expr {$x_pairtap + 0.16}] $y_vssc 0.32
+set bus(G1,srv) [strap srv G1 [expr {$nyt + 1.75}]]
 
 # Draw the servo mirror and the tail's reference device in a supply well. The
-# mirror is split at its VS drain by a well tap, to keep every finger near one.
+# mirror is split at its G1 drain by a well tap, to keep every finger near one.
 set py 53.0
 set pyt [expr {$py + $FW(MSC)}]
 set x [expr {$sx - 0.27}]
-foreach items {{DSA ~ DSA DSA VDD DSA VS} {VS DSA VDD DSA DSA ~ DSA}} {
+foreach items {{DSA ~ DSA DSA VDD DSA G1} {G1 DSA VDD DSA DSA ~ DSA}} {
     tapstrip pm VDD [expr {$x + 0.27}] $py $FW(MSC) nsd
     set x [island pm [expr {$x + 0.95}] $py $FW(MSC) $L(MSC) pfetlvt $items b]
 }
@@ -822,40 +837,70 @@ rect nwell [expr {$sx - 0.5}] [expr {$py - 0.5}] [expr {$px2 + 0.5}] [expr {$pyt
 set bus(DSA,g) [gatebus pm DSA [expr {$py - 0.9}]]
 set bus(PA,g) [gatebus pm PA [expr {$py - 1.5}]]
 set bus(VDD,pm) [strap pm VDD [expr {$pyt + 0.55}]]
-set bus(VS,pm) [strap pm VS [expr {$pyt + 1.15}]]
 set bus(DSA,pm) [strap pm DSA [expr {$pyt + 1.75}]]
 set bus(NB,pm) [strap pm NB [expr {$pyt + 2.35}]]
+set bus(G1,pm) [strap pm G1 [expr {$pyt + 2.95}]]
 
-# Carry PA from its riser to the reference device gate
-hbar m2 $x_pa [lindex $bus(PA,g) 0] [expr {$py - 1.5}] 0.32
-via2 $x_pa [expr {$py - 1.5}]
-vbar m3 $x_pa [expr {$ya - 1.55}] [expr {$py - 1.5}] 0.3
+# Draw the start-up device MSU between the pair and the mirror. Its drain
+# strip rises straight into the first mirror supply strip, and its source
+# strip carries the G1 riser.
+set x_msu [expr {[lindex [lsearch -all -inline -index 0 $strips(pm) VDD] 1 1] - 0.145}]
+set msu_y [expr {$py - 4.4}]
+tapstrip msu VSS [expr {$x_msu - 0.68}] $msu_y $FW(MSU) psd
+island msu $x_msu $msu_y $FW(MSU) $L(MSU) nfetlvt {VDD GATE G1} b
+set x_g1_servo [lindex [lsearch -inline -index 0 $strips(msu) G1] 1]
+set bus(GATE,msu) [gatebus msu GATE [expr {$myt + 1.15}]]
+hbar m2 $x_rl_gate [lindex $bus(GATE,msu) 1] [expr {$myt + 1.15}] 0.32
+vbar m1 [expr {$x_msu + 0.145}] [expr {$msu_y + $FW(MSU) - 0.1}] [expr {$py + 0.1}] 0.23
 
-# Join DSA, VS and NB between the rows on metal3
+# Tie the MSU tap to the pair's west tap on metal1
+set msu_mid [expr {$msu_y + $FW(MSU) / 2.0}]
+set x_pair_west [expr {$sx + 0.205}]
+hbar m1 [expr {$x_pair_west - 0.115}] [expr {$x_msu - 0.475}] $msu_mid 0.23
+vbar m1 $x_pair_west [expr {$nyt - 0.1}] $msu_mid 0.23
+
+# Land G1 from the pair, MSU and the mirror on its riser. The mirror strap
+# is placed above the other straps, where no bus runs beside it.
+foreach y [list [expr {$nyt + 1.75}] $msu_mid [expr {$pyt + 2.95}]] {
+    via2 $x_g1_servo $y
+}
+via1 $x_g1_servo $msu_mid
+hbar m2 [lindex $bus(G1,srv) 0] $x_g1_servo [expr {$nyt + 1.75}] 0.32
+hbar m2 $x_g1_servo [lindex $bus(G1,pm) 1] [expr {$pyt + 2.95}] 0.32
+
+# Carry PA from the MAMPREF drain strip to the MSTP gate, and back to RAMPCAS
+# along the top of the amplifier ring, which keeps it away from the G1 bus
+vbar m3 $x_ref $y_pa_via [expr {$py - 1.5}] 0.3
+via2 $x_ref $y_pa_line
+hbar m2 $x_pa_res $x_ref $y_pa_line 0.32
+via2 $x_ref [expr {$py - 1.5}]
+hbar m2 $x_ref [lindex $bus(PA,g) 0] [expr {$py - 1.5}] 0.32
+
+# Join DSA and NB between the rows on metal3, and run VS and NLR east
 set x_dsa [expr {$sx - 2.0}]
-foreach y [list [expr {$yct + 1.15}] [expr {$py - 0.9}] [expr {$pyt + 1.75}]] b [list $bus(DSA,scas) $bus(DSA,g) $bus(DSA,pm)] {
+foreach y [list [expr {$nyt + 0.55}] [expr {$py - 0.9}] [expr {$pyt + 1.75}]] b [list $bus(DSA,srv) $bus(DSA,g) $bus(DSA,pm)] {
     hbar m2 $x_dsa [lindex $b 0] $y 0.32
     via2 $x_dsa $y
 }
-vbar m3 $x_dsa [expr {$yct + 1.15}] [expr {$pyt + 1.75}] 0.3
-set x_vs [expr {$sx + 32.0}]
-foreach y [list [expr {$my - 0.9}] [expr {$yc - 0.9}] [expr {$yct + 1.15}] [expr {$pyt + 1.15}]] \
-        b [list $bus(VS,mls) $bus(VSg,scas) $bus(VSd,scas) $bus(VS,pm)] {
-    hbar m2 [lindex $b 1] $x_vs $y 0.32
-    via2 $x_vs $y
-}
+vbar m3 $x_dsa [expr {$nyt + 0.55}] [expr {$pyt + 1.75}] 0.3
 set x_nb [expr {$sx + 46.5}]
 hbar m2 [lindex $bus(NB,srv) 0] $x_nb [expr {$ny - 0.9}] 0.32
 hbar m2 $x_nb [lindex $bus(NB,pm) 0] [expr {$pyt + 2.35}] 0.32
 via2 $x_nb [expr {$ny - 0.9}]
 via2 $x_nb [expr {$pyt + 2.35}]
 vbar m3 $x_nb [expr {$ny - 0.9}] [expr {$pyt + 2.35}] 0.3
+set x_vs [expr {$sx + 32.0}]
+hbar m2 [lindex $bus(VS,mls) 1] $x_vs [expr {$my - 0.9}] 0.32
+via2 $x_vs [expr {$my - 0.9}]
+hbar m2 [lindex $bus(NLR,mlsr) 1] $x_nlr [expr {$myt + 1.75}] 0.32
+via2 $x_nlr [expr {$myt + 1.75}]
 
 # Place the VREF_IN pad on metal3 beside the servo, and lift VRF from the
-# middle of its gate bus. Both risers run up to the filter tracks later.
+# west end of its gate bus, clear of the G1 drain strip. Both risers run up
+# to the filter tracks later.
 set x_vref [expr {$sx - 1.0}]
 set pin(VREF_IN) [list m3 $x_vref [expr {$ny - 1.5}]]
-set x_vrf [expr {([lindex $bus(VRF) 0] + [lindex $bus(VRF) 1]) / 2.0}]
+set x_vrf [expr {[lindex $bus(VRF) 0] + 0.16}]
 via2 $x_vrf [expr {$ny - 1.5}]
 
 # Feed the bias area from supply risers at the east end
@@ -871,7 +916,7 @@ foreach y [list $vdd_y [expr {$pyt + 0.55}]] { via2 $x_vddr $y }
 # ledge, so that its tabs meet the plate well away from the units.
 puts "capacitors and filter resistors"
 array set track {VSS 68.2 VDD 68.8 IB_FOL 69.4 VREF_IN 69.4 NG 70.0 NGF 70.0 IB_AMP 70.0 VRF 70.0
-    PGF 70.6 IN 70.6 PCF 71.2}
+    PGF 70.6 IN 70.6 VS 70.6 PCF 71.2 NLR 71.2}
 set y_plate 72.2
 set y_cap [expr {$y_plate + 1.5}]
 set y_lead [expr {$y_plate - 0.75}]
@@ -907,6 +952,7 @@ longres rfp RFP [expr {$cx(CFP) + 2.3}] $y_res
 longres rfn RFN [expr {$cx(CFN) + 2.7}] $y_res
 longres rcasf RCASF [expr {$cx(CCASF) + 1.6}] $y_res
 longres rvref RVREF [expr {$cx(CVREF) + 2.7}] $y_res
+longres rf RF [expr {$cx(CS) + 2.7}] $y_res
 
 # Land a resistor terminal on its track
 proc onto {tag end net} {
@@ -961,9 +1007,12 @@ set x_ins [expr {([lindex $bus(IN,srv) 0] + [lindex $bus(IN,srv) 1]) / 2.0 + 2.0
 vbar m3 $x_ins [expr {$ny - 0.9}] [expr {$y_plate + 0.3}] 0.4
 via2 $x_ins [expr {$ny - 0.9}]
 
-# Connect the coupling capacitor's top plate to G1
+# Connect the coupling capacitor's top plate to G1, from the amplifier at
+# its west corner and from the servo at its east corner
 vbar m3 $x_g1 [expr {$ya - 0.95}] $y_lead 0.3
 mimlead CCPL 0 0 $x_g1 $y_lead m3
+vbar m3 $x_g1_servo [expr {$nyt + 1.75}] $y_lead 0.3
+mimlead CCPL 3 0 $x_g1_servo $y_lead m3
 
 # Connect PCF, IB_AMP and the cascode gate filter
 set x [onto rcasf a PCF]
@@ -977,9 +1026,28 @@ vbar m3 $x_iba $y_iba $track(IB_AMP) 0.3
 via2 $x_iba $track(IB_AMP)
 set pin(IB_AMP) [list m3 $x_iba [expr {$y_iba + 10.0}]]
 
-# Connect the servo pole capacitor to VS
+# Connect the servo pole capacitor and the replica filter to VS
 vbar m3 $x_vs [expr {$my - 0.9}] $y_lead 0.3
 mimlead CS 0 0 $x_vs $y_lead m3
+set x [onto rf b VS]
+hbar m2 $x_vs $x $track(VS) 0.32
+via2 $x_vs $track(VS)
+
+# Connect NLR from MPLSR and MLSR to the replica filter
+via2 $x_nlr $y_nlr_amp
+vbar m3 $x_nlr $y_nlr_amp $track(NLR) 0.3
+via2 $x_nlr $track(NLR)
+set x [onto rf a NLR]
+hbar m2 $x_nlr $x $track(NLR) 0.32
+
+# Run the ground ends of RS and RSR up to the ground track
+foreach {tag name} {rsr1 S rsr2 A} {
+    lassign $rterm($tag,$name,b) xr yr
+    via1 $xr $yr
+    via2 $xr $yr
+    vbar m3 $xr $yr $track(VSS) 0.3
+    via2 $xr $track(VSS)
+}
 
 # Connect VREF_IN, VRF and the servo reference filter
 vbar m3 $x_vref [expr {$ny - 2.1}] $track(VREF_IN) 0.3

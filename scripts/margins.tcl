@@ -193,7 +193,8 @@ proc margin_deck {corner sample} {
         incr index
         set probe "@m.$follower_path.[string tolower $name].m$model"
         lappend deck "let vds_$index = ${probe}\[vds\]" "let vdsat_$index = ${probe}\[vdsat\]" \
-            "echo \"margin $name \$&vds_$index \$&vdsat_$index\""
+            "let id_$index = ${probe}\[id\]" \
+            "echo \"margin $name \$&vds_$index \$&vdsat_$index \$&id_$index\""
     }
     lappend deck ".endc" ".end"
     return $deck
@@ -225,9 +226,10 @@ proc finish_run {run pipe log} {
     set values [dict create]
     set handle [open [file join [dict get $runs $run dir] run.log] r]
     foreach line [split [read $handle] "\n"] {
-        if {[regexp {^margin (\S+) (\S+) (\S+)$} $line -> name vds vdsat]
-            && [string is double -strict $vds] && [string is double -strict $vdsat]} {
-            dict set values $name [list $vds $vdsat]
+        if {[regexp {^margin (\S+) (\S+) (\S+) (\S+)$} $line -> name vds vdsat id]
+            && [string is double -strict $vds] && [string is double -strict $vdsat]
+            && [string is double -strict $id]} {
+            dict set values $name [list $vds $vdsat $id]
         } elseif {$failure eq "" && [regexp -nocase {^\s*error|no such vector|Transient op started|no convergence} $line]} {
             # A failed operating point falls back to a transient one without an error.
             set failure [string trim $line]
@@ -284,7 +286,7 @@ puts "margins: runs took [expr {[clock seconds] - $start}] s"
 
 # Find each device's smallest margin
 set smallest [dict create]
-set largest_vds [dict create]
+set largest_id [dict create]
 set nominal [dict create]
 set failed {}
 dict for {run info} $runs {
@@ -294,10 +296,10 @@ dict for {run info} $runs {
     }
     foreach device $devices {
         set name [lindex $device 0]
-        lassign [dict get $info values $name] vds vdsat
+        lassign [dict get $info values $name] vds vdsat id
         set margin [margin_mv $vds $vdsat]
-        if {![dict exists $largest_vds $name] || abs($vds) > [dict get $largest_vds $name]} {
-            dict set largest_vds $name [expr {abs($vds)}]
+        if {![dict exists $largest_id $name] || abs($id) > [dict get $largest_id $name]} {
+            dict set largest_id $name [expr {abs($id)}]
         }
         if {[dict get $info sample] == 0} {
             dict set nominal $name [dict get $info corner] $margin
@@ -310,15 +312,15 @@ dict for {run info} $runs {
 }
 
 # Write the table
-# A device whose VDS stays near zero in every run passes no DC current (a
-# pseudo-resistor), so it is marked rather than judged as a saturated device.
-set zero_vds 0.01
+# A device that carries almost no current in every run (one that only acts
+# at start-up) is marked rather than judged as a saturated device.
+set off_id 1e-9
 set names [lmap corner $corners {dict get $corner name}]
 set lines [list "Follower saturation margins" "" "Written by scripts/margins.tcl (make margins) from the runs it names below."]
 lappend lines "vds - vdsat of every MOSFET in $follower_path, in mV, taken as magnitudes so that a saturated device of either polarity is positive."
 lappend lines "Channel operating point with tail cancellation on, schematic netlists from build/cells, models included as signoff includes them."
 lappend lines "Corners: [join $names {, }]. Samples: $samples a corner, seeds 1 to $samples with mismatch on, and one nominal run without."
-lappend lines "A device marked with VDS under [expr {round(1000 * $zero_vds)}] mV in every run carries no DC current, so its margin says nothing about saturation."
+lappend lines "A device marked as under [expr {round(1e9 * $off_id)}] nA in every run is off at the operating point, so its margin says nothing about saturation."
 lappend lines ""
 lappend lines "Smallest margin over corners and samples" ""
 lappend lines [format "%-12s %-28s %10s  %s" Device Model Margin Where]
@@ -330,8 +332,8 @@ foreach entry $ordered {
     lassign [lindex $entry 0] name model
     if {[dict exists $smallest $name]} {
         lassign [dict get $smallest $name] margin where
-        if {[dict get $largest_vds $name] < $zero_vds} {
-            append where ", VDS under [expr {round(1000 * $zero_vds)}] mV in every run"
+        if {[dict get $largest_id $name] < $off_id} {
+            append where ", under [expr {round(1e9 * $off_id)}] nA in every run"
         }
         lappend lines [format "%-12s %-28s %10.1f  %s" $name $model $margin $where]
     } else {

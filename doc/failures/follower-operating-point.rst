@@ -19,3 +19,7 @@ rail, did not conduct at all with G1 far from its bias, so the operating
 point left G1 near the supply and IN 0.56 V low. Each device now sits in a
 well of its own source, so that one of them conducts as a diode when G1 is
 far from PA.
+
+The state that the transient operating point left was the follower's own
+second state, which a supply ramp also reaches. The pseudo-resistor is gone,
+and the servo now sets G1 (doc/failures/follower-start-up.rst).

@@ -20,8 +20,13 @@ An lvt NMOS pair of 8/4 um with a PMOS mirror of 8/8 um then gave -4.1 to
 at ff_cold with the core extracted. The pair's drains sat up to 0.55 V apart
 (DSA near VDD less one PMOS VSG, VS as low as 1.04 V), and the pair carried
 4 % more current on the VS side. Neither a longer pair nor a longer mirror
-helped. The present servo cascodes the pair: MSCA (gate on VS) sits over MSA
-and the diode MSCB over MSB, so both drains sit one VGS under VS. The
-systematic offset is now -1.4 to -0.1 mV over the corners on the schematic. The pair's area also
-loads IN: at 40 um2 of gate it cost 17 e at ff_hot against 4 um2, so 32 um2 is
-the compromise.
+helped. Cascodes (MSCA with its gate on VS over MSA, the diode MSCB over MSB)
+then held both drains one VGS under VS, for -1.4 to -0.1 mV over the corners
+on the schematic, but they also gave the servo a state with no current
+(doc/failures/follower-start-up.rst).
+
+The present servo drives G1, so its drains are DSA and G1, both one PMOS VSG
+under VDD and within about 0.15 V of each other at every corner. It needs no
+cascode, and its systematic offset is -1.4 to -1.1 mV over the corners on the
+schematic. The pair's area also loads IN: at 40 um2 of gate it cost 17 e at
+ff_hot against 4 um2, so 32 um2 is the compromise.

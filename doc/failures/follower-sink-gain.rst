@@ -6,6 +6,5 @@ low VGS would have let a PMOS-input servo drive it. In the runs that compared
 them, it gave 865 to 878 e at ff_hot on the schematic, against 839 to 856 e
 with an lvt sink. Its low output resistance in parallel with RL lowers the
 amplifier's gain, and the common-gate device's noise rises as that gain
-falls. The sink is an lvt 400/0.5 um device again, and the
-servo's NMOS pair with a PMOS mirror reaches the 1.0 to 1.4 V that its gate
-needs.
+falls. The sink is an lvt 400/0.5 um device again, now on a
+fixed bias from the replica MLSR.
