@@ -27,7 +27,7 @@ and a slow Gm-C integrator holds the output offset near zero.
                                        VTCD disables the zero  └── integrator ◄┘  (senses OUTP−OUTN)
 
 Unless a figure says otherwise, it comes from the sign-off run of
-``make test`` on a clean clone at commit 95c5aa0, called the clean-clone run
+``make test`` on a clean clone at commit 7abe33c, called the clean-clone run
 below. In that run the drawn core (``divtail_follower`` and
 ``divtail_shaper``) was simulated from its extracted layout with
 capacitance only, and the other four cells from their schematics with
@@ -161,7 +161,7 @@ each corner. At tt the clean-clone run (core extracted) gives:
    * - Parameter
      - Value at tt
    * - τin, follower input time constant, from the −3 dB frequency
-     - 2.59 ns
+     - 2.56 ns
    * - τs
      - 36.2 ns
    * - Q
@@ -173,10 +173,10 @@ each corner. At tt the clean-clone run (core extracted) gives:
    * - gm4·Rtc
      - 2.37
    * - C4, all capacitance at N4
-     - 76.5 fF
+     - 76.4 fF
 
 Bench ``model`` fits Rm, τin, τs, Q, τtc, τg and A at each corner for the
-model (below). Its τin (4.15 ns at tt) is longer than the 2.59 ns above,
+model (below). Its τin (4.10 ns at tt) is longer than the 2.56 ns above,
 because ``loops`` takes τin from the follower's −3 dB frequency and the
 model keeps the follower's phase at 2 MHz, which holds its delay.
 
@@ -245,13 +245,25 @@ Input and supply
 ----------------
 
 The follower holds IN at VREF_IN by construction. A servo compares IN with
-VREF_IN, filtered by RVREF and CVREF, and steers the degenerated sink MLS at
-the amplifier's output GATE, while the input devices' gate G1 is coupled to
-IN and rests at the replica's gate through a pseudo-resistor. In the
-clean-clone run IN stays within 4.9 mV of VREF_IN over 30 samples at every
-corner (row ``in_level``), and every device that carries current keeps at
-least 62 mV of saturation margin over the corners and samples on the
-schematic (``doc/records/follower-margins.txt``).
+VREF_IN, filtered by RVREF and CVREF, and drives its output current into G1,
+the gate of the input devices, which is coupled to IN by CCPL. It holds IN
+through CCPL's own charge. The amplifier's load MLS takes a fixed copy of the
+replica's current. In the clean-clone run IN stays within 7.3 mV of VREF_IN
+over 30 samples at every corner (row ``in_level``), and every device that
+carries current keeps at least 63.6 mV of saturation margin over the corners
+and samples on the schematic (``doc/records/follower-margins.txt``).
+
+The channel starts by itself from a supply ramp. Bench ``startup`` ramps VDD,
+IREF and VTCD together from zero in 10 µs and sends a 10,000 e delta charge
+2 ms after the ramp starts. In the clean-clone run, core extracted, the
+differential output is within 5 mV of zero 0.75 to 1.04 ms after the ramp
+starts (row ``startup``), IN sits 1.5 to 2.2 mV under VREF_IN just before the
+charge, at its operating point, and the charge gives 17.17 to 25.93 mV/fC
+with a peaking time of 31.9 to 41.5 ns (rows ``startup_gain`` and
+``startup_peaking``). These are within 1.1 % and 0.2 ns of bench ``delta``,
+which starts from the DC operating point. On the schematic, IN is within
+2.4 mV of its operating point 2 ms after ramps of 1 µs to 1 ms at every
+corner (``doc/failures/follower-start-up.rst``).
 
 The input devices' sources are on VDD, so IN follows the supply. Bench
 ``psrr`` puts 1 V AC on VDD, with the detector on VSS, and prints IN's largest
@@ -267,25 +279,25 @@ the output.
      - Output over VDD
      - 1 mV step on VDD
    * - tt
-     - -0.36 dB
+     - -0.34 dB
      - 45.6 dB
-     - 32,271 e
+     - 31,851 e
    * - ss_cold
-     - -0.30 dB
-     - 44.4 dB
-     - 32,877 e
+     - -0.28 dB
+     - 44.5 dB
+     - 32,440 e
    * - ss_hot
-     - -0.32 dB
+     - -0.33 dB
      - 43.2 dB
-     - 33,134 e
+     - 32,586 e
    * - ff_cold
-     - -0.43 dB
-     - 47.1 dB
-     - 31,964 e
+     - -0.38 dB
+     - 47.2 dB
+     - 31,687 e
    * - ff_hot
-     - -0.48 dB
+     - -0.46 dB
      - 45.8 dB
-     - 31,827 e
+     - 31,381 e
 
 A millivolt of supply step is therefore worth more than the 25,000 e test
 charge, so the supply must be kept quiet in the detector's bandwidth. A local
@@ -317,20 +329,13 @@ lists each of them with its reason.
        (``doc/records/input-bias-20ua-1.txt`` to ``-3.txt``), so the row is
        out of reach and printed as unmet.
    * - IN's response to VDD (row ``in_supply_rejection``)
-     - -0.30 dB at ss_cold, -0.48 to -0.30 dB over the corners
+     - -0.28 dB at ss_cold, -0.46 to -0.28 dB over the corners
      - at most -20 dB from 100 kHz to 20 MHz
      - The input devices' sources are on VDD. Referring IN to VSS needs a
        device with about their transconductance, and its noise adds to
        theirs. Three attempts reached -16.9 to -22.3 dB at 954 to 1,021 e
        at tt (``doc/records/supply-rejection-1.txt`` to ``-3.txt``), so the
        row is out of reach and printed as unmet.
-   * - N4 with VTCD at VSS over mismatch (row ``tcd_n4_level_samples``)
-     - 0.898 V at ff_hot, sample 13, and 0.898 to 0.994 V over all samples
-     - 0.90 to 1.00 V
-     - With VTCD at VSS only R3 holds N4, so the follower's net output
-       current moves it. The nominal corners stay inside the window (row
-       ``tcd_n4_level``, 0.921 to 0.982 V). The shaper's second pass adds a
-       slow loop that holds N4 in this mode.
    * - Planted fault ``shaper_rtc_half`` and its model entry
        ``shaper_rtc_half_model``
      - not caught
@@ -340,14 +345,14 @@ lists each of them with its reason.
        under the 15 % limit (``doc/failures/shaper-rtc-fault-residue.rst``).
        Both entries stay as listed misses until the shaper's second pass.
 
-The stretch row ``enc_stretch`` is also missed, at 851 e rms against 600 e,
+The stretch row ``enc_stretch`` is also missed, at 837 e rms against 600 e,
 and is not expected at 1.8 V.
 
 Power
 -----
 
-The idle channel draws 1.710 mA at tt in the clean-clone run (row
-``supply_current``), which is 3.08 mW at 1.8 V. The specification sets the
+The idle channel draws 1.766 mA at tt in the clean-clone run (row
+``supply_current``), which is 3.18 mW at 1.8 V. The specification sets the
 limit of 2.0 mA at the typical corner alone, so no other corner is measured.
 
 The split by block below comes from each block's own bench at tt with its
@@ -362,7 +367,7 @@ figure.
    * - Block
      - Supply current at tt
    * - Follower
-     - 897 µA
+     - 954 µA
    * - Buffer
      - 572 µA
    * - Gain stage
@@ -383,10 +388,10 @@ Drawn core
 The follower and the shaper are drawn by the Magic scripts in ``layout/``.
 The follower is 250 × 169 µm and the shaper 66 × 61 µm. In the clean-clone
 run of ``signoff/divtail_core.toml`` both cells are DRC clean in Magic and
-KLayout and match their schematics in LVS (44 devices and 7 ports for the
+KLayout and match their schematics in LVS (84 devices and 7 ports for the
 follower, 26 devices and 5 ports for the shaper). Extraction is capacitance
-only and gives 3,709 fF of wiring in the follower and 335 fF in the shaper.
-With the core extracted, the tail residue at N4 is 1.15 to 4.85 % over the
+only and gives 3,808 fF of wiring in the follower and 335 fF in the shaper.
+With the core extracted, the tail residue at N4 is 1.15 to 4.84 % over the
 corners (row ``core_tail_residue``, worst at ss_cold).
 
 .. image:: plots/layout.png
@@ -407,7 +412,8 @@ design, use:
    signoff sim signoff/divtail.toml delta --corner tt
 
 The channel's benches are ``function``, ``delta``, ``noise``, ``tail``,
-``linearity``, ``offset``, ``supply``, ``loops``, ``startup`` and ``tcd``.
+``linearity``, ``offset``, ``supply``, ``loops``, ``startup``, ``tcd``,
+``psrr`` and ``charge``.
 The core's own bench is ``core`` in ``signoff/divtail_core.toml``. To run
 the whole sign-off of the core and the channel over every corner and every
 mismatch sample, or the tests followed by the same sign-off, use:
@@ -445,8 +451,8 @@ at one corner, use:
    signoff sim signoff/divtail.toml model --corner tt
 
 The run leaves the fitted parameters in ``model_params.txt`` in its folder.
-In the clean-clone run the model's peak comes 3.6 to 5.5 ns before the
-transistors' at every corner, although its amplitude agrees within 2.7 %. The gain stage and buffer
+In the clean-clone run the model's peak comes 3.5 to 5.5 ns before the
+transistors' at every corner, although its amplitude agrees within 4.6 %. The gain stage and buffer
 show a second pole near 2.5 ns, and the shaper's impedance departs from its
 second-order form by up to 9 % between 3 and 10 MHz, and H(s) has no place
 for either. Those two figures come from one run of the model bench's deck

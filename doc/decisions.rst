@@ -29,9 +29,10 @@ ENC aim
 -------
 
 Row ``enc_aim`` holds ENC at 855 e, 5 % inside the specification's limit, at
-every corner. The clean-clone run gives 851 e at ff_hot with the core
-extracted, against 833 e on the schematic in the run behind the table
-below, and 681 to 793 e at the other corners. ff_hot is the noise corner, because low poly resistance raises
+every corner. The clean-clone run gives 837 e at ff_hot with the core
+extracted, against 818 e on the schematic in the run behind the table
+below, and 669 to 785 e at the other corners. ff_hot is the noise corner,
+because low poly resistance raises
 the 4kT/R of every degenerated source. The stretch row of 600 e is not
 expected at 1.8 V.
 
@@ -189,7 +190,7 @@ largest device shares in e rms (the two input devices summed as power).
      - 296
      - the sign-off's netlist
 
-The extracted core adds about 18 e at ff_hot (851 e in the clean-clone run).
+The extracted core adds about 19 e at ff_hot (837 e in the clean-clone run).
 
 Supply rejection against the 900 e limit
 ----------------------------------------
@@ -334,16 +335,17 @@ mode below it. N4 rests at the shaper's reference VR, which is a diode-
 connected NMOS with RTRIM (16 µm) in series, so it follows the gain stage's
 threshold over the corners. Over 30 fixed-seed mismatch samples at each
 of the five corners, the clean-clone run with the core extracted gives
-0.910 V at the lowest (ff_hot) and 0.984 V at the highest (ss_hot) (row
+0.912 V at the lowest (ff_hot) and 0.984 V at the highest (ss_hot) (row
 ``n4_level``).
 
 With VTCD at VSS only R3 holds N4, so the follower's net output current
 moves it about twice as far as with the gm4 loop on, which holds N4 within a
 few millivolts of VR. Over the same samples with the core extracted, N4 then
-spans 0.898 V (ff_hot) to 0.994 V (ss_hot), so two samples fall up to 1.6 mV
-under the window (row ``tcd_n4_level_samples``, listed in
-signoff/pending). The nominal corners
-stay inside it (row ``tcd_n4_level``). The switch that ties X to VR was an
+spans 0.906 V (ff_hot) to 0.997 V (ss_hot), inside the window (row
+``tcd_n4_level_samples``), and the nominal corners stay inside it too (row
+``tcd_n4_level``). The margin is only 6 mV, and nothing but R3 and the
+follower's balance sets it, so the slow loop that would hold N4 in this mode
+is still listed in signoff/pending as not built (``tcd_n4_loop``). The switch that ties X to VR was an
 NMOS that did not conduct at ss, 0 C, and is now a low-threshold PMOS
 (doc/failures/shaper-vtcd-switch.rst).
 
@@ -403,7 +405,8 @@ The least-squares fit matches the impedance better
 model's delta peak 3 to 5 % under the transistors', against 0.7 % for the
 admittance fit. The admittance fit was kept, because it keeps Rm and the
 zero as the network sets them and gave 0.30 to 1.60 % over the four corners
-of that time (0.25 to 2.73 % over the five corners in the clean-clone run at
-95c5aa0). Its peak comes 3.6 to 5.5 ns early at every corner in that run, because the gain stage's
+of that time (2.26 to 4.60 % over the five corners in the clean-clone run at
+7abe33c, where the benches resolve the detector pulse's rise). Its peak comes
+3.5 to 5.5 ns early at every corner in that run, because the gain stage's
 second pole near 2.5 ns and the shaper's own departure from second order have
 no place in H(s).

@@ -41,49 +41,55 @@ These equations hold with VR, Rtc's far end and the gm4 pair's reference, as an 
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone at commit 95c5aa0 (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and the rows on N4 and on IN with samples take 30 at each corner. ENC figures are estimates from `.noise`. The two model rows come from the real-number model, with its parameters fitted by bench `model` on the same netlists at the same corner. The worst corner is named. `doc/datasheet.rst` gives every row at each corner.
+The figures below come from one run of `make test` on a clean clone at commit 7abe33c (`signoff run` of `signoff/divtail.toml` over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot). The drawn core, divtail_follower and divtail_shaper, is simulated from its extracted layout (capacitance only), and the other four cells from their schematics with estimated wire loads. The offset rows take 30 fixed-seed mismatch samples at tt, and the rows on N4 and on IN with samples take 30 at each corner. ENC figures are estimates from `.noise`. The two model rows come from the real-number model, with its parameters fitted by bench `model` on the same netlists at the same corner. The worst corner is named. `doc/datasheet.rst` gives every row at each corner.
 
 | row | limit | worst | at | range | status |
 |---|---|---|---|---|---|
-| delta gain | 15 to 30 mV/fC | 16.68 mV/fC | ss_hot | 16.68 to 25.26 | met |
-| peaking time | 25 to 45 ns | 41.5 ns | ss_hot | 32.3 to 41.5 | met |
-| ENC at 5 pF | at most 900 e | 851 e | ff_hot | 681 to 851 | met, extracted core |
-| ENC aim, 5 % inside the limit | at most 855 e | 851 e | ff_hot | 681 to 851 | met, extracted core |
-| ENC stretch | at most 600 e | 851 e | ff_hot | 681 to 851 | missed (stretch) |
-| ENC slope, 2 to 10 pF | at most 60 e/pF | 49.4 e/pF | ff_hot | 26.8 to 49.4 | met (stretch) |
-| tail residue, 200 ns after peak | at most 15 % | 4.84 % | ss_cold | 1.07 to 4.84 | met |
-| tail undershoot | under 10 % | 5.79 % | ss_hot | 0.08 to 5.79 | met |
-| linearity, ±50,000 e: deviation from the least-squares straight line with offset through the eight charges, as a fraction of the largest peak | at most 2 % | 1.84 % | ss_hot | 0.58 to 1.84 | met |
-| output offset, 30 samples | at most 10 mV | 3.79 mV | tt | 0.10 to 3.79 | met |
-| supply current | at most 2.0 mA | 1.710 mA | tt | | met |
-| follower loop phase margin | at least 60° | 64.7° | ss_cold | 64.7 to 83.4 | met |
-| gm3/gm4 loop phase margin | at least 60° | 70.3° | ff_cold | 70.3 to 74.8 | met |
+| bipolar function, smaller signed peak of ±25,000 e | at least 10 mV/fC | 16.99 mV/fC | ss_hot | 16.99 to 25.82 | met |
+| delta gain | 15 to 30 mV/fC | 16.99 mV/fC | ss_hot | 16.99 to 25.82 | met |
+| peaking time | 25 to 45 ns | 41.6 ns | ss_hot | 32.1 to 41.6 | met |
+| ENC at 5 pF | at most 900 e | 837 e | ff_hot | 669 to 837 | met, extracted core |
+| ENC aim, 5 % inside the limit | at most 855 e | 837 e | ff_hot | 669 to 837 | met, extracted core |
+| ENC stretch | at most 600 e | 837 e | ff_hot | 669 to 837 | missed (stretch) |
+| ENC slope, 2 to 10 pF | at most 60 e/pF | 48.5 e/pF | ff_hot | 26.1 to 48.5 | met (stretch) |
+| tail residue, 200 ns after peak | at most 15 % | 4.84 % | ss_cold | 1.06 to 4.84 | met |
+| tail undershoot | under 10 % | 5.81 % | ss_hot | 0.08 to 5.81 | met |
+| linearity, ±50,000 e: deviation from the least-squares straight line with offset through the eight charges, as a fraction of the largest peak | at most 2 % | 1.88 % | ss_hot | 0.60 to 1.88 | met |
+| output offset, 30 samples | at most 10 mV | 3.23 mV | tt | 0.07 to 3.23 | met |
+| supply current | at most 2.0 mA | 1.766 mA | tt | | met |
+| follower loop phase margin | at least 60° | 64.5° | ss_cold | 64.5 to 83.4 | met |
+| gm3/gm4 loop phase margin | at least 60° | 70.3° | ff_cold | 70.3 to 74.7 | met |
 | offset loop phase margin | at least 60° | 73.8° | ff_hot | 73.8 to 74.9 | met |
 | offset loop time constant | at least 50 µs | 60.8 µs | ff_cold | 60.8 to 99.4 | met |
-| start-up to within 5 mV | at most 2 ms | 1.04 ms | ss_cold | 0.73 to 1.04 | met |
-| IN less VREF_IN, 30 samples at each corner | −10 to +10 mV | −4.91 mV | ff_hot | −4.91 to +4.68 | met |
-| N4 level, 30 samples at each corner | 0.90 to 1.00 V | 0.910 V | ff_hot | 0.910 to 0.984 | met |
-| N4 level with VTCD at VSS | 0.90 to 1.00 V | 0.921 V | ff_hot | 0.921 to 0.982 | met |
-| N4 level with VTCD at VSS, 30 samples at each corner | 0.90 to 1.00 V | 0.898 V | ff_hot | 0.898 to 0.994 | missed, listed in `signoff/pending` |
-| gain with VTCD at VSS | at least 10 mV/fC | 17.5 mV/fC | ss_hot | 17.5 to 27.4 | met |
-| IN's response to VDD, 100 kHz to 20 MHz | at most −20 dB | −0.30 dB | ss_cold | −0.48 to −0.30 | out of reach, printed as unmet |
+| start-up: output within 5 mV of zero | at most 2 ms | 1.04 ms | ss_cold | 0.75 to 1.04 | met |
+| start-up: delta gain 2 ms after the ramp, 10,000 e | 15 to 30 mV/fC | 17.17 mV/fC | ss_hot | 17.17 to 25.93 | met |
+| start-up: peaking time of the same charge | 25 to 45 ns | 41.5 ns | ss_hot | 31.9 to 41.5 | met |
+| IN less VREF_IN, 30 samples at each corner | −10 to +10 mV | −7.23 mV | ff_hot | −7.23 to +2.17 | met |
+| N4 level, 30 samples at each corner | 0.90 to 1.00 V | 0.912 V | ff_hot | 0.912 to 0.984 | met |
+| N4 level with VTCD at VSS | 0.90 to 1.00 V | 0.982 V | ss_hot | 0.921 to 0.982 | met |
+| N4 level with VTCD at VSS, 30 samples at each corner | 0.90 to 1.00 V | 0.997 V | ss_hot | 0.906 to 0.997 | met |
+| gain with VTCD at VSS | at least 10 mV/fC | 17.8 mV/fC | ss_hot | 17.8 to 28.0 | met |
+| detector charge into a bare 5 pF at the benches' steps | within 0.5 % | 0.25 % | tt | | met |
+| IN's response to VDD, 100 kHz to 20 MHz | at most −20 dB | −0.28 dB | ss_cold | −0.46 to −0.28 | out of reach, printed as unmet |
 | input bias | about 20 µA | 3.99 µA | ss_cold | 3.99 to 4.05 | out of reach, printed as unmet |
-| model against transistors, delta peak | at most 5 % | 2.73 % | ff_hot | 0.25 to 2.73 | met, model |
-| model's tail residue, 200 ns after peak | at most 15 % | 4.76 % | ff_cold | 0.59 to 4.76 | met, model |
+| model against transistors, delta peak | at most 5 % | 4.60 % | ff_hot | 2.26 to 4.60 | met, model |
+| model's tail residue, 200 ns after peak | at most 15 % | 4.77 % | ff_cold | 0.59 to 4.77 | met, model |
 
-The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is at most 4.85 % (ss_cold). The follower is 250 × 169 µm and the shaper 66 × 61 µm. In the clean-clone run `signoff/divtail_core.toml` took 42 s and `signoff/divtail.toml` 993 s.
+The start-up bench ramps VDD, IREF and VTCD together from zero in 10 µs, starting from the operating point at zero supply, and sends a 10,000 e delta charge 2 ms after the ramp starts. Besides the output's settling, it gives the channel's gain and peaking time for that charge, which match those of bench `delta` from the DC operating point within 1.1 % and 0.2 ns, and IN's distance from VREF_IN just before it: −1.5 to −2.2 mV over the five corners, IN's own operating point.
+
+The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is at most 4.84 % (ss_cold). The follower is 250 × 169 µm and the shaper 66 × 61 µm. In the clean-clone run `signoff/divtail_core.toml` took 44 s and `signoff/divtail.toml` 1,082 s.
 
 ### Follower
 
 The follower runs at 4 µA, not at the 20 µA that the specification names, because the 900 e limit binds. Three attempts at 20 µA gave 1,496 to 1,957 e rms at ss_hot (`doc/failures/follower-input-bias-20ua.rst`), and row input_bias carries them as its out-of-reach records.
 
-Its regulating amplifier holds IN at VREF_IN by construction. The input devices MINA and MINB have their sources on VDD, their gate G1 is coupled to IN by CCPL and rests at the gate of the replica MAMPREF through a pseudo-resistor, and GATE is loaded by RL and the degenerated sink MLS. A servo compares IN with the filtered VREF_IN and steers MLS, so that MLS absorbs every mismatch between the replica, RL and the common-gate device. `doc/records/follower-margins.txt` (`make margins`, schematic) gives every follower device's saturation margin at every corner and over 30 samples: the smallest is 62 mV, and the pseudo-resistor's two devices carry no DC current at zero VDS.
+Its regulating amplifier holds IN at VREF_IN by construction. The input devices MINA and MINB have their sources on VDD and their gate G1 is coupled to IN by CCPL. GATE is loaded by RL and the degenerated sink MLS, which takes a fixed 40:1 copy of the replica's current through MPLSR, the diode MLSR and RSR (40 units of RS). A servo compares IN with the filtered VREF_IN and drives its output current into G1, so that it holds IN at VREF_IN through CCPL's own charge, and MSU lifts G1 at power-up while the amplifier is railed. There is one DC loop and no level that rests on a slow balance (`doc/failures/follower-start-up.rst`). `doc/records/follower-margins.txt` (`make margins`, schematic) gives every follower device's saturation margin at every corner and over 30 samples: the smallest is 63.6 mV, and MSU, which is off at the operating point, is marked apart.
 
-Because the input devices are referred to VDD, IN follows the supply (row in_supply_rejection). A local rail from a native follower and a PMOS pair with a VSS-referred second gate were tried and reached −16.9 to −22.3 dB, but each cost 954 to 1,021 e at tt, so the row is kept as out of reach with three records (`doc/records/supply-rejection-1.txt` to `-3.txt`). Bench `psrr` prints, as information, the differential output's response to VDD and the equivalent input charge of a 1 mV step on VDD; in the clean-clone run, core extracted, they are 43 to 47 dB from 100 kHz to 20 MHz and about 32,000 e.
+Because the input devices are referred to VDD, IN follows the supply (row in_supply_rejection). A local rail from a native follower and a PMOS pair with a VSS-referred second gate were tried and reached −16.9 to −22.3 dB, but each cost 954 to 1,021 e at tt, so the row is kept as out of reach with three records (`doc/records/supply-rejection-1.txt` to `-3.txt`). Bench `psrr` prints, as information, the differential output's response to VDD and the equivalent input charge of a 1 mV step on VDD; in the clean-clone run, core extracted, they are 43 to 47 dB from 100 kHz to 20 MHz and 31,400 to 32,600 e.
 
-The noise bench prints each block's share of the ENC, summed over every device. In the clean-clone run at ff_hot, core extracted, the follower gives 771 e, the shaper 305 e, the gain stage 130 e and the bias cell 126 e. The other open points are in `signoff/pending`: the planted Rtc fault, which neither the tail residue nor the model's tail residue catches because halving Rtc hardly moves the zero (`doc/failures/shaper-rtc-fault-residue.rst`), the spread of N4 over mismatch with VTCD at VSS (0.898 V in one sample at ff_hot, 1.6 mV under the window), and the parts that the shaper's and the model's second passes take. `doc/decisions.rst` gives the decisions behind these numbers.
+The noise bench prints each block's share of the ENC, summed over every device. In the clean-clone run at ff_hot, core extracted, the follower gives 758 e, the shaper 299 e, the gain stage 127 e and the bias cell 122 e. The other open points are in `signoff/pending`: the planted Rtc fault, which neither the tail residue nor the model's tail residue catches because halving Rtc hardly moves the zero (`doc/failures/shaper-rtc-fault-residue.rst`), and the parts that the shaper's and the model's second passes take. `doc/decisions.rst` gives the decisions behind these numbers.
 
-At tt, bench `loops` fits τin = 2.59 ns, τs = 36.2 ns, Q = 0.53, τtc = 211 ns, g3 = 3.64 µS and gm4·Rtc = 2.37, with 76.5 fF in all at N4 (core extracted, same run).
+At tt, bench `loops` fits τin = 2.56 ns, τs = 36.2 ns, Q = 0.53, τtc = 211 ns, g3 = 3.64 µS and gm4·Rtc = 2.37, with 76.4 fF in all at N4 (core extracted, same run).
 
 ## Using it
 
@@ -124,7 +130,7 @@ The parameters are real and in SI units: `A`, `RM_OHM`, `TAU_IN_S`, `TAU_S_S`, `
         model/divtail_channel.sv benches/model_tb.sv
     vvp -n build/model_tb.vvp
 
-Bench `model` of the sign-off fits the parameters on the transistors at each corner (core extracted), writes them to `model_params.txt` in its run folder, and runs the model's delta and tail responses beside the transistors' delta response. Its `peak_error_pct` is row model_agreement. In the clean-clone run the model's amplitude agrees within 2.7 %, but its peak comes 3.6 to 5.5 ns before the transistors', because the gain stage's second pole and the shaper's departure from its second-order form have no place in H(s) (`doc/datasheet.rst`).
+Bench `model` of the sign-off fits the parameters on the transistors at each corner (core extracted), writes them to `model_params.txt` in its run folder, and runs the model's delta and tail responses beside the transistors' delta response. Its `peak_error_pct` is row model_agreement. In the clean-clone run the model's amplitude agrees within 4.6 %, but its peak comes 3.5 to 5.5 ns before the transistors', because the gain stage's second pole and the shaper's departure from its second-order form have no place in H(s) (`doc/datasheet.rst`).
 
 `make model-check` compares the model's step response with its closed form for real shaper poles, complex ones and cancellation off, and runs its reset test. `make pileup` runs bench `model` at tt for the parameters, runs the model on Poisson pulse trains from 10 kHz to 10 MHz, and writes `doc/pileup.rst` and its plot. It is not part of the tests.
 
