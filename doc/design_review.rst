@@ -243,10 +243,11 @@ hold.
      - The follower's servo was railed at every corner, so IN sat 28 to 64 mV
        above VREF_IN (119 mV in one sample) and MSERVOB was in triode.
      - serious
-     - A new DC loop: a servo compares IN with VREF_IN and steers the
-       degenerated sink MLS at GATE, while G1 rests at the replica's gate PA
-       through a pseudo-resistor. Every device that carries current keeps at
-       least 50 mV of saturation margin at every corner and sample.
+     - A new DC loop: a servo compares IN with VREF_IN and drives its
+       current into G1, setting CCPL's charge, while the sink MLS at GATE
+       takes a fixed copy of the replica's current (finding 31). Every device
+       that carries current keeps at least 50 mV of saturation margin at
+       every corner and sample.
      - Row ``in_level`` (IN less VREF_IN within 10 mV, 30 samples at every
        corner); the margin record ``doc/records/follower-margins.txt``
        (``make margins``).

@@ -223,3 +223,8 @@ connection and value, apart from the nrd, nrs, sa, sb, sd, mult and m fields
 that xschem writes on every transistor line. RVREF, CVREF, the servo's cascodes and
 the last size changes (MCG, MNRC, MSTP, CCPL) were then drawn into the sheet, and the netlist that
 ``make netlist`` writes from it is the one that the layout matches in LVS.
+For the start-up fix the sheet was edited again from a reference netlist, and
+its sorted netlist matched that reference exactly, parameters included. RSR
+was then redrawn as one instance array of 40 units of RS in series
+(RSR[39:0]), as the layout draws it, and the netlist from the sheet matches
+the layout in LVS.
