@@ -4,6 +4,7 @@ divtail detector charge
 .param qcoul={qe*1.602176634e-19}
 
 Idet 0 IN EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
+Xedge 0 detector_edge start={tstart}
 
 * Give the bare detector a DC path
 * 1 GOhm on 5 pF loses under 0.01 % of the charge in the 100 ns after the pulse.

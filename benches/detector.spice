@@ -9,11 +9,9 @@ Cdet IN 0 {cdet}
 
 * Time points through a pulse's rise
 * The benches' maximum step would stride the 0.1 ns rise and lose about 2 %
-* of the charge, so the first nanosecond gets a breakpoint every trise/4.
+* of the charge, so every pulse source gets one of these at its start, which
+* puts a breakpoint every trise/4 through its first nanosecond.
 .subckt detector_edge VSS params: start=0
 Vedge edge VSS PULSE(0 1 {start} {trise/4} {trise/4} {trise/4} {3*trise/4} 14)
 Redge edge VSS 1meg
 .ends
-
-* Edge of the pulse at tstart
-Xedge 0 detector_edge start={tstart}

@@ -7,6 +7,7 @@ divtail bipolar function
 
 * Positive then negative charge
 Ipos 0 IN EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
+Xedge_pos 0 detector_edge start={tstart}
 Ineg IN 0 EXP(0 {qcoul/(taut-trise)} {tstart+2u} {trise} {tstart+2u} {taut})
 Xedge_neg 0 detector_edge start={tstart+2u}
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel

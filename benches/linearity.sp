@@ -15,7 +15,8 @@ I6 0 IN EXP(0 {20000*coulomb_per_e/(taut-trise)} {tstart+5*period} {trise} {tsta
 I7 0 IN EXP(0 {35000*coulomb_per_e/(taut-trise)} {tstart+6*period} {trise} {tstart+6*period} {taut})
 I8 0 IN EXP(0 {50000*coulomb_per_e/(taut-trise)} {tstart+7*period} {trise} {tstart+7*period} {taut})
 
-* Edges of the seven pulses after the first
+* Edges of the eight pulses
+Xedge1 0 detector_edge start={tstart}
 Xedge2 0 detector_edge start={tstart+1*period}
 Xedge3 0 detector_edge start={tstart+2*period}
 Xedge4 0 detector_edge start={tstart+3*period}

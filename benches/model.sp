@@ -7,6 +7,7 @@ divtail model parameters
 
 * Test sources
 Idet 0 IN DC 0 AC 0 EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
+Xedge 0 detector_edge start={tstart}
 Iinj 0 N4 DC 0 AC 0
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF N4 vcomp vcomp divtail_core
 

@@ -1,13 +1,13 @@
 divtail start-up
 .include spice/divtail_channel.spice
 .include benches/detector.spice
-.param qe=10000 taut=2n tcharge=2.01m
+.param qe=10000 taut=2n tcharge=2.01m tramp=10u
 .param qcoul={qe*1.602176634e-19}
 
 * Supply and reference ramp together from zero
-VDD VDD 0 PWL(0 0 10u 0 20u {vdd})
-IREF VDD IREF PWL(0 0 10u 0 20u 10u)
-VTCD VTCD 0 PWL(0 0 10u 0 20u {vdd})
+VDD VDD 0 PWL(0 0 10u 0 {10u+tramp} {vdd})
+IREF VDD IREF PWL(0 0 10u 0 {10u+tramp} 10u)
+VTCD VTCD 0 PWL(0 0 10u 0 {10u+tramp} {vdd})
 RLP IOUTP 0 1k
 CLP IOUTP 0 5p
 RLN IOUTN 0 1k
@@ -16,7 +16,7 @@ XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 * Delta charge 2 ms after the ramp starts
 Idet 0 IN EXP(0 {qcoul/(taut-trise)} {tcharge} {trise} {tcharge} {taut})
-Xedge_late 0 detector_edge start={tcharge}
+Xedge 0 detector_edge start={tcharge}
 
 * Put a breakpoint every 0.25 ns through the pulse's first 150 ns
 Vpulse_steps steps 0 PULSE(0 1 {tcharge} 0.25n 0.25n 0.25n 0.75n 200)

@@ -6,6 +6,7 @@ divtail tail cancellation disabled
 .param qcoul={qe*1.602176634e-19}
 
 Idet 0 IN EXP(0 {qcoul/(taut-trise)} {tstart} {trise} {tstart} {taut})
+Xedge 0 detector_edge start={tstart}
 XDUT VDD 0 IN IOUTP IOUTN VTCD IREF divtail_channel
 
 .control

@@ -261,9 +261,12 @@ starts (row ``startup``), IN sits 1.5 to 2.2 mV under VREF_IN just before the
 charge, at its operating point, and the charge gives 17.17 to 25.93 mV/fC
 with a peaking time of 31.9 to 41.5 ns (rows ``startup_gain`` and
 ``startup_peaking``). These are within 1.1 % and 0.2 ns of bench ``delta``,
-which starts from the DC operating point. On the schematic, IN is within
-2.4 mV of its operating point 2 ms after ramps of 1 µs to 1 ms at every
-corner (``doc/failures/follower-start-up.rst``).
+which starts from the DC operating point. The bench takes the ramp time as
+``tramp``. With ramps of 1 µs and 1 ms (``signoff sim signoff/divtail.toml
+startup --schematic --at tramp=1u,1m``, schematic netlists, every corner)
+the gain and peaking are the same, the output settles within 1.79 ms and IN
+is within 2.4 mV of its operating point before the charge
+(``doc/failures/follower-start-up.rst``).
 
 The input devices' sources are on VDD, so IN follows the supply. Bench
 ``psrr`` puts 1 V AC on VDD, with the detector on VSS, and prints IN's largest

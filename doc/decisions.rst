@@ -53,21 +53,24 @@ element that exists only to trim its operating point.
   MAMPREF's current at 1.3 times into the diode MLSR, one finger of MLS on
   RSR, 40 units of RS in series, and RF with CS filters the diode's noise off
   VS. MLS then carries 40 times MPLSR's current, 0.46 to 0.58 mA over the
-  corners on the schematic.
+  corners (schematic operating points run outside the sign-off).
 - The servo (MSA and MSB on a 10 nA tail, the mirror MSC and MSD) compares IN
   with VRF and drives its output current into G1, so it holds IN at VRF by
   setting CCPL's charge. G1 then sits wherever the input devices carry what
-  RL and MLS take, within 14 mV of PA over the corners on the schematic. The
-  servo's drains, DSA and G1, both sit one PMOS VSG under VDD, which keeps
-  its systematic offset at -1.5 to -1.2 mV on the schematic without a cascode
-  (doc/failures/follower-servo-offset.rst). Its small-signal time constant,
-  CCPL over the pair's transconductance, is about 130 µs, and it moves IN by
-  up to 0.6 V/ms, its tail current over CCPL.
+  RL and MLS take, within 14 mV of PA over the corners (schematic operating
+  points run outside the sign-off). The servo's drains, DSA and G1, both sit
+  one PMOS VSG under VDD, which keeps IN 1.5 to 2.2 mV under VREF_IN at the
+  nominal corners with the core extracted (``signoff sim`` of bench ``tcd``
+  without samples) without a cascode
+  (doc/failures/follower-servo-offset.rst). By hand, its small-signal time
+  constant (CCPL over the pair's transconductance) is about 130 µs, and it
+  moves IN by up to 0.6 V/ms, its tail current over CCPL.
 - MSU, an lvt NMOS from VDD to G1 with its gate on GATE, lifts G1 at
   power-up while the amplifier is railed with GATE near VDD. At the
   operating point GATE sits 0.1 to 0.4 V under G1 and MSU carries under
   1 nA. From a supply ramp of 1 µs, 10 µs or 1 ms, IN reaches its operating
-  point within 2 ms at every corner (doc/failures/follower-start-up.rst).
+  point within 2 ms at every corner (bench ``startup`` with ``tramp``,
+  doc/failures/follower-start-up.rst).
 - VREF_IN reaches the servo through RVREF and CVREF. Without them the servo
   passed VREF_IN's noise into the band, and the bias cell's share grew from
   121 e to 171 e at ff_hot on the schematic.
@@ -80,7 +83,7 @@ shares summed as power, the servo with its tail gives 73 e and the MLS bias
 chain (MPLSR, MLSR, RSR, RF) 11 e, so the DC loop's own parts give 74 e. The
 follower before it gave 46 e there (its servo 36 e, the pseudo-resistor 27 e
 and the cascodes 8 e), and the plan aimed at under 50 e. The tail sets the
-trade: in runs with RSR drawn as one 160 µm device, 5 nA gave 50 e but, with
+trade: in scratch runs with RSR drawn as one 160 µm device, 5 nA gave 50 e but, with
 MSU in place, left IN up to 31 mV off its operating point 2 ms after a 10 µs
 supply ramp and up to 208 mV after a 1 ms ramp, and 20 nA gave 110 e. With
 the 10 nA tail ENC at ff_hot is 818.5 e against 816.7 e for the follower

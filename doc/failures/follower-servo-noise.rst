@@ -13,7 +13,8 @@ a supply ramp in the same time (1,039 us at ss_cold on the schematic).
 
 That servo steered MLS. The present servo drives its current into G1
 (doc/failures/follower-start-up.rst), where the noise of its pair and mirror
-reaches the amplifier's input directly. At ff_hot on the schematic, device
+reaches the amplifier's input directly. In scratch runs at ff_hot on the
+schematic, with RSR still drawn as one device, device
 shares summed as power, the servo with its tail gives 110 e at 20 nA (ENC
 829.9 e), 73 e at 10 nA (825.7 e) and 50 e at 5 nA. At 5 nA IN was still up
 to 31 mV off its operating point 2 ms after a supply ramp, so the tail is

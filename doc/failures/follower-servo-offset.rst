@@ -27,6 +27,6 @@ on the schematic, but they also gave the servo a state with no current
 
 The present servo drives G1, so its drains are DSA and G1, both one PMOS VSG
 under VDD and within about 0.15 V of each other at every corner. It needs no
-cascode, and its systematic offset is -1.4 to -1.1 mV over the corners on the
-schematic. The pair's area also loads IN: at 40 um2 of gate it cost 17 e at
+cascode, and IN sits 1.5 to 2.2 mV under VREF_IN at the nominal corners with
+the core extracted. The pair's area also loads IN: at 40 um2 of gate it cost 17 e at
 ff_hot against 4 um2, so 32 um2 is the compromise.

@@ -30,7 +30,8 @@ pseudo-resistor and the servo's cascodes are gone. The servo's drains, DSA
 and G1, both sit one PMOS VSG under VDD, so the pair needs no cascode to keep
 its offset small.
 
-Three steps on the way failed:
+Four steps on the way failed. Each was a scratch run on a variant of the
+schematic netlist, outside the sign-off, and the variants are not committed.
 
 - With the cascodes' gates on GATE, the operating point settled in a second
   state with GATE at 0 V and IN 0.58 V under VREF_IN (tt, schematic), because
@@ -44,8 +45,14 @@ Three steps on the way failed:
   now lifts G1 while GATE is near the supply, and is off at the operating
   point, where GATE sits 0.1 to 0.4 V under G1. With it IN is within 5 mV
   1 ms after a 10 µs ramp at tt.
+- RSR was first one 160 µm resistor in the schematic, while the layout draws
+  it as 40 segments cut like RS. Each segment adds its own end resistance, so
+  the extracted RSR came out 27 % higher and MLS carried about 15 % more
+  current than the schematic said. The schematic now draws RSR as the same
+  40 units (RSR[39:0]), which also makes the 40:1 ratio to MLS exact.
 
-On the schematic at the five corners, IN is within 0.6 mV of its operating
-point 1.5 ms after the start of a 1 µs or 10 µs ramp, and within 2.4 mV of it
-2 ms after the start of a 1 ms ramp. The supply current stays under 1.91 mA
-at tt on the way.
+Bench ``startup`` takes the ramp time as ``tramp`` (10 µs in the sign-off).
+``signoff sim signoff/divtail.toml startup --schematic --corner CORNER --at
+tramp=1u,1m`` at the five corners gives the same gain and peaking as the
+10 µs ramp, the output within 5 mV of zero after 0.76 to 1.79 ms, and IN
+within 2.4 mV of its operating point just before the charge.

@@ -75,7 +75,7 @@ The figures below come from one run of `make test` on a clean clone at commit 7a
 | model against transistors, delta peak | at most 5 % | 4.60 % | ff_hot | 2.26 to 4.60 | met, model |
 | model's tail residue, 200 ns after peak | at most 15 % | 4.77 % | ff_cold | 0.59 to 4.77 | met, model |
 
-The start-up bench ramps VDD, IREF and VTCD together from zero in 10 µs, starting from the operating point at zero supply, and sends a 10,000 e delta charge 2 ms after the ramp starts. Besides the output's settling, it gives the channel's gain and peaking time for that charge, which match those of bench `delta` from the DC operating point within 1.1 % and 0.2 ns, and IN's distance from VREF_IN just before it: −1.5 to −2.2 mV over the five corners, IN's own operating point.
+The start-up bench ramps VDD, IREF and VTCD together from zero in 10 µs, starting from the operating point at zero supply, and sends a 10,000 e delta charge 2 ms after the ramp starts. Besides the output's settling, it gives the channel's gain and peaking time for that charge, which match those of bench `delta` from the DC operating point within 1.1 % and 0.2 ns, and IN's distance from VREF_IN just before it: −1.5 to −2.2 mV over the five corners, IN's own operating point. The ramp time is the bench's parameter `tramp`; on the schematic netlists, `signoff sim signoff/divtail.toml startup --schematic --corner CORNER --at tramp=1u,1m` gives the same gain and peaking at every corner and settles the output within 1.79 ms.
 
 The core's own configuration, `signoff/divtail_core.toml`, passes: both cells are DRC clean in Magic and KLayout, match their schematics in LVS, and the tail residue at N4 with the drawn core is at most 4.84 % (ss_cold). The follower is 250 × 169 µm and the shaper 66 × 61 µm. In the clean-clone run `signoff/divtail_core.toml` took 44 s and `signoff/divtail.toml` 1,082 s.
 
